@@ -1,0 +1,90 @@
+* ==============================================================================
+* loop_core.inc                 Whole-modulator testbench body, DC input
+* ==============================================================================
+* The including deck sets fclk, range, cycles and preroll.
+
+.include $ROOT/spice/integrator1.spice
+.include $ROOT/spice/integrator2.spice
+.include $ROOT/spice/modulator.spice
+.include $ROOT/build/rtl/dsm_ctrl.spice
+
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
+* Supplies ramp over tramp. RST_N rises at trst, a quarter period after a rising
+* edge, which is later than the start-up row allows the modulator to take.
+.param tclk   = {1/fclk}
+.param tramp  = 5u
+.param trst   = {ceil(12u/tclk)*tclk + 0.25*tclk}
+.param tstop  = {trst + (cycles + preroll + 12)*tclk}
+.param vinp   = 0.675
+.param vinn   = 0.425
+
+* ------------------------------------------------------------------------------
+* Supplies, each through its source resistance
+* ------------------------------------------------------------------------------
+vdda   vdda_s 0 pwl(0 0 {tramp} {vdd})
+rdda   vdda_s vdda 0.2
+vddd   vddd_s 0 pwl(0 0 {tramp} {vddd})
+rddd   vddd_s vddd 0.2
+vssa   vssa 0 0
+vssd   vssd 0 0
+
+* ------------------------------------------------------------------------------
+* References, bias and input
+* ------------------------------------------------------------------------------
+vrefp  vrefp_s 0 pwl(0 0 {tramp} 0.80)
+rrefp  vrefp_s vrefp 10
+vrefn  vrefn_s 0 pwl(0 0 {tramp} 0.30)
+rrefn  vrefn_s vrefn 10
+vvcm   vcm_s 0 pwl(0 0 {tramp} 0.55)
+rvcm   vcm_s vcm 100
+ibias  vdda ibias_pin 10u
+rbias  vdda ibias_pin 10meg
+vinp   inp_s 0 pwl(0 0 {tramp} {vinp})
+rinp   inp_s inp 50
+vinn   inn_s 0 pwl(0 0 {tramp} {vinn})
+rinn   inn_s inn 50
+
+* ------------------------------------------------------------------------------
+* Clock, range and reset
+* ------------------------------------------------------------------------------
+vclk   clk_s 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk-1n} {tclk})
+rclk   clk_s clk 50
+vrange range_s 0 pwl(0 0 {tramp} {range*vddd})
+rrange range_s range 1k
+vrst   rst_s 0 pwl(0 0 {trst} 0 {trst+1n} {vddd})
+rrst   rst_s rst_n 1k
+cbs    bs 0 20f
+
+xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm ibias_pin clk range rst_n bs modulator
+
+.csparam tstop = {tstop}
+.csparam vsupd = {vddd}
+.csparam ncycles = {cycles}
+.csparam nskip = {preroll}
+
+.options method=gear reltol=1e-4
+.save v(clk) v(bs) v(xdut.bsvalid) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
++     v(vdda) v(vddd) i(vdda) i(vddd)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.2n $&tstop
+rusage totcputime
+let bsvalid = v(xdut.bsvalid)
+let o1p = v(xdut.o1p)
+let o1n = v(xdut.o1n)
+let o2p = v(xdut.o2p)
+let o2n = v(xdut.o2n)
+let idda = -i(vdda)
+let iddd = -i(vddd)
+wrdata loop.dat v(clk) v(bs) bsvalid o1p o1n o2p o2n v(vdda) idda v(vddd) iddd
+echo "vddd $&vsupd" > params.txt
+echo "vcm 0.55" >> params.txt
+echo "target 0.5" >> params.txt
+echo "cycles $&ncycles" >> params.txt
+echo "preroll $&nskip" >> params.txt
+.endc

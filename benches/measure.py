@@ -1,0 +1,408 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# measure.py                    Figures from the modulator's transient runs
+# ==============================================================================
+"""Post-processing of the ngspice benches.
+
+Each bench writes its waveforms with wrdata (one time column, vector names
+in the header) and its timing into params.txt. The functions below turn
+them into the figures that the benches print. Any input that cannot be read
+or measured raises MeasureError, and the command exits non-zero.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform or parameter that cannot give a figure."""
+
+
+# ------------------------------------------------------------------------------
+# Input files
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unreadable number")
+    if len(header) < 2 or len(rows) < 10:
+        raise MeasureError(f"{path}: too few columns or rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def read_params(path):
+    """Read 'name value' lines that a deck echoed into a file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing parameter file {path}")
+    params = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: expected 'name value'")
+            try:
+                params[fields[0]] = float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unreadable value")
+    return params
+
+
+def column(waves, name):
+    for key in (name, name.lower(), f"v({name})", f"v({name.lower()})"):
+        if key in waves:
+            return waves[key]
+    raise MeasureError(f"no vector {name} in the waveform file")
+
+
+# ------------------------------------------------------------------------------
+# Clock edges and sampling
+# ------------------------------------------------------------------------------
+
+def rising_edges(time, clock, threshold=None):
+    """Times at which clock crosses threshold upwards, interpolated."""
+    if threshold is None:
+        threshold = 0.5 * (np.min(clock) + np.max(clock))
+    if np.max(clock) - np.min(clock) <= 0:
+        raise MeasureError("clock does not toggle")
+    above = clock >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(index) < 2:
+        raise MeasureError("fewer than two rising clock edges")
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = clock[index], clock[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, wave, at):
+    at = np.asarray(at)
+    if np.any(at < time[0]) or np.any(at > time[-1]):
+        raise MeasureError("sample time outside the simulated span")
+    return np.interp(at, time, wave)
+
+
+def window_mean(time, wave, start, stop):
+    """Time average of wave over [start, stop] by the trapezoid rule."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("averaging window outside the simulated span")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, wave)], wave[inside], [np.interp(stop, time, wave)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+# ------------------------------------------------------------------------------
+# Bitstream average
+# ------------------------------------------------------------------------------
+
+def bit_average(bits):
+    """Mean of the bitstream as +1/-1 values; bits are 0/1."""
+    bits = np.asarray(bits)
+    if bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("bitstream must be non-empty and hold 0 and 1 only")
+    return float(np.mean(2 * bits - 1))
+
+
+def average_error(bits, target):
+    return abs(bit_average(bits) - target)
+
+
+def loop_window(edges, valid_samples, preroll, length):
+    """Index of the first window edge: the first valid sample plus pre-roll."""
+    valid = np.nonzero(valid_samples)[0]
+    if valid.size == 0:
+        raise MeasureError("bs_valid never rises")
+    first = int(valid[0]) + preroll
+    if not np.all(valid_samples[valid[0]:]):
+        raise MeasureError("bs_valid falls after it has risen")
+    if first + length > len(edges):
+        raise MeasureError(f"only {len(edges) - first} cycles after bs_valid, {length} needed")
+    return first
+
+
+# ------------------------------------------------------------------------------
+# Loop gain by injection
+# ------------------------------------------------------------------------------
+
+def tone_phasors(time, wave, frequencies, start, stop):
+    """Complex amplitudes of wave at each frequency over [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 16:
+        raise MeasureError("too few points in the analysis window")
+    t = time[inside]
+    v = wave[inside] - np.mean(wave[inside])
+    dt = np.gradient(t)
+    span = t[-1] - t[0]
+    result = []
+    for frequency in frequencies:
+        result.append(2.0 * np.sum(v * np.exp(-2j * np.pi * frequency * t) * dt) / span)
+    return np.array(result)
+
+
+def loop_gain(time, forward, ret, frequencies, start, stop):
+    """T = -V(return)/V(forward) for a series voltage injection."""
+    vf = tone_phasors(time, forward, frequencies, start, stop)
+    vr = tone_phasors(time, ret, frequencies, start, stop)
+    if np.any(np.abs(vf) == 0):
+        raise MeasureError("no injected tone on the forward side")
+    return -vr / vf
+
+
+def phase_margin(frequencies, gain):
+    """Unity-gain frequency and phase margin from loop-gain samples.
+
+    The phase is unwrapped from the lowest frequency, where the loop gain of a
+    stable feedback loop lies between -180 and 0 degrees.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    gain = np.asarray(gain)
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("tone frequencies must rise")
+    magnitude = np.abs(gain)
+    phase = np.unwrap(np.angle(gain))
+    if phase[0] > 0:
+        phase -= 2 * np.pi
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if below.size == 0:
+        raise MeasureError("loop gain does not cross unity within the tones")
+    k = int(below[0])
+    x0, x1 = math.log(frequencies[k]), math.log(frequencies[k + 1])
+    y0, y1 = math.log(magnitude[k]), math.log(magnitude[k + 1])
+    x = x0 + (0 - y0) * (x1 - x0) / (y1 - y0)
+    crossing = math.exp(x)
+    angle = phase[k] + (phase[k + 1] - phase[k]) * (x - x0) / (x1 - x0)
+    return crossing, 180.0 + math.degrees(angle)
+
+
+# ------------------------------------------------------------------------------
+# Gain from a slow ramp
+# ------------------------------------------------------------------------------
+
+def incremental_gain(output, error, bins):
+    """Slope of output against the amplifier's input error, per output bin.
+
+    Returns the centre of each bin and the gain (V/V) fitted in it. Bins are
+    edges on the output.
+    """
+    centres, gains = [], []
+    for low, high in zip(bins[:-1], bins[1:]):
+        inside = (output >= low) & (output < high)
+        if np.count_nonzero(inside) < 8:
+            raise MeasureError(f"too few points in output bin {low:.3f} to {high:.3f} V")
+        slope = np.polyfit(output[inside], error[inside], 1)[0]
+        if slope == 0:
+            raise MeasureError("flat input error, gain undefined")
+        centres.append(0.5 * (low + high))
+        gains.append(abs(1.0 / slope))
+    return np.array(centres), np.array(gains)
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def cycle_means(time, wave, edges):
+    """Average of wave over each clock period between consecutive edges."""
+    return np.array([window_mean(time, wave, a, b) for a, b in zip(edges[:-1], edges[1:])])
+
+
+def settle_cycles(means, start, tolerance):
+    """Cycles from index start until every later mean lies within tolerance
+    of the last one."""
+    if start >= len(means) - 1:
+        raise MeasureError("step too close to the end of the run")
+    final = means[-1]
+    outside = np.nonzero(np.abs(means[start:] - final) > tolerance)[0]
+    if outside.size and outside[-1] >= len(means) - start - 2:
+        raise MeasureError("not settled by the end of the run")
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
+
+
+def worst(values, pick):
+    """Worst of several figures: pick is 'max' or 'min'."""
+    values = list(values)
+    if not values or any(v is None or not math.isfinite(v) for v in values):
+        raise MeasureError("a figure to compare is missing")
+    return max(values) if pick == "max" else min(values)
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def bench_loop(folder, preroll):
+    waves = read_wrdata(os.path.join(folder, "loop.dat"))
+    params = read_params(os.path.join(folder, "params.txt"))
+    time = column(waves, "time")
+    edges = rising_edges(time, column(waves, "clk"))
+    period = float(np.median(np.diff(edges)))
+    threshold = 0.5 * params["vddd"]
+    at = edges + 0.25 * period
+    at = at[at < time[-1]]
+    valid = sample(time, column(waves, "bsvalid"), at) > threshold
+    bits = (sample(time, column(waves, "bs"), at) > threshold).astype(int)
+    length = int(params["cycles"])
+    if preroll is None:
+        preroll = int(params.get("preroll", 0))
+    first = loop_window(at, valid, preroll, length)
+    window = bits[first:first + length]
+    start, stop = edges[first], edges[first + length - 1] + period
+
+    cm = []
+    for side in ("o1", "o2"):
+        common = 0.5 * (column(waves, side + "p") + column(waves, side + "n"))
+        cm.append(window_mean(time, common, start - period, start) - params["vcm"])
+    cm_error = max(abs(value) for value in cm)
+
+    power = sum(window_mean(time, column(waves, f"v{rail}") * column(waves, f"i{rail}"), start, stop)
+                for rail in ("dda", "ddd"))
+    print(f"bit_mean = {bit_average(window):.6f}")
+    print(f"avg_error = {average_error(window, params['target']):.6f}")
+    print(f"power_mw = {power * 1e3:.5f}")
+    print(f"cm_start_mv = {cm_error * 1e3:.3f}")
+    print(f"window_start_us = {start * 1e6:.4f}")
+    if cm_error > 0.010:
+        raise MeasureError(f"output common mode {cm_error * 1e3:.1f} mV from VCM at the window start")
+
+
+def bench_ota_loop(folder):
+    params = read_params(os.path.join(folder, "params.txt"))
+    margins, gains, crossings = {}, {}, {}
+    for mode in ("fast", "slow"):
+        waves = read_wrdata(os.path.join(folder, f"tones_{mode}.dat"))
+        time = column(waves, "time")
+        f0 = params[f"f0_{mode}"]
+        start, stop = params[f"win_start_{mode}"], params[f"win_stop_{mode}"]
+        for stage in ("1", "2"):
+            multipliers = sorted(int(params[key]) for key in params if key.startswith(f"tone{stage}_"))
+            if len(multipliers) < 4:
+                raise MeasureError(f"fewer than four tones for integrator {stage}")
+            frequencies = [m * f0 for m in multipliers]
+            forward = column(waves, f"g{stage}p") - column(waves, f"g{stage}n")
+            ret = column(waves, f"s{stage}p") - column(waves, f"s{stage}n")
+            gain = loop_gain(time, forward, ret, frequencies, start, stop)
+            crossing, margin = phase_margin(frequencies, gain)
+            margins[(mode, stage)] = margin
+            crossings[(mode, stage)] = crossing
+            print(f"pm_int{stage}_{mode}_deg = {margin:.2f}")
+            print(f"ugbw_int{stage}_{mode}_mhz = {crossing / 1e6:.2f}")
+            for side in ("o",):
+                common = 0.5 * (column(waves, f"{side}{stage}p") + column(waves, f"{side}{stage}n"))
+                print(f"out_cm_int{stage}_{mode}_mv = {(window_mean(time, common, start, stop) - params['vcm']) * 1e3:.3f}")
+            print(f"cmfb_int{stage}_{mode}_v = {window_mean(time, column(waves, f'cmfb{stage}'), start, stop):.4f}")
+
+        ramp = read_wrdata(os.path.join(folder, f"ramp_{mode}.dat"))
+        rtime = column(ramp, "time")
+        for stage in ("1", "2"):
+            lo, hi = params[f"ramp{stage}_start_{mode}"], params[f"ramp{stage}_stop_{mode}"]
+            inside = (rtime >= lo) & (rtime <= hi)
+            output = (column(ramp, f"o{stage}p") - column(ramp, f"o{stage}n"))[inside]
+            error = (column(ramp, f"s{stage}p") - column(ramp, f"s{stage}n"))[inside]
+            swing = 2 * params["swing"]
+            _, centre = incremental_gain(output, error, np.array([-0.1, 0.1]))
+            _, spread = incremental_gain(output, error, np.linspace(-swing, swing, 7))
+            gains[(mode, stage)] = 20 * math.log10(centre[0])
+            print(f"gain_int{stage}_{mode}_db = {gains[(mode, stage)]:.2f}")
+            print(f"gain_swing_int{stage}_{mode}_db = {20 * math.log10(min(spread)):.2f}")
+
+    print(f"gain_db = {worst([gains[('fast', s)] for s in '12'], 'min'):.2f}")
+    print(f"pm_deg = {worst([margins[('fast', s)] for s in '12'], 'min'):.2f}")
+    print(f"pm_slow_deg = {worst([margins[('slow', s)] for s in '12'], 'min'):.2f}")
+    print(f"ugbw_mhz = {worst([crossings[('fast', s)] for s in '12'], 'min') / 1e6:.2f}")
+
+
+def bench_cmfb_step(folder):
+    params = read_params(os.path.join(folder, "params.txt"))
+    results = []
+    for mode in ("fast", "slow"):
+        waves = read_wrdata(os.path.join(folder, f"step_{mode}.dat"))
+        time = column(waves, "time")
+        edges = rising_edges(time, column(waves, "clk"))
+        step = params[f"step_{mode}"]
+        start = int(np.searchsorted(edges, step))
+        worst_stage = []
+        for stage in ("1", "2"):
+            common = 0.5 * (column(waves, f"o{stage}p") + column(waves, f"o{stage}n"))
+            means = cycle_means(time, common, edges)
+            cycles = settle_cycles(means, start, params["tolerance"])
+            worst_stage.append(cycles)
+            print(f"settle_int{stage}_{mode}_cycles = {cycles}")
+        results.append(worst(worst_stage, "max"))
+    print(f"settle_cycles = {worst(results, 'max')}")
+
+
+def bench_startup(folder):
+    params = read_params(os.path.join(folder, "params.txt"))
+    results = []
+    for mode in ("fast", "slow"):
+        waves = read_wrdata(os.path.join(folder, f"startup_{mode}.dat"))
+        time = column(waves, "time")
+        edges = rising_edges(time, column(waves, "clk"))
+        ready = []
+        for stage in ("1", "2"):
+            common = 0.5 * (column(waves, f"o{stage}p") + column(waves, f"o{stage}n"))
+            means = cycle_means(time, common, edges) - params["vcm"]
+            outside = np.nonzero(np.abs(means) > params["cm_tolerance"])[0]
+            if outside.size and outside[-1] >= len(means) - 2:
+                raise MeasureError(f"integrator {stage} common mode not settled by the end ({mode})")
+            ready.append(edges[outside[-1] + 1] if outside.size else edges[0])
+        bias = column(waves, "vbn")
+        final = bias[-1]
+        off = np.nonzero(np.abs(bias - final) > params["bias_tolerance"] * abs(final))[0]
+        if off.size and time[off[-1]] > time[-1] - 1e-6:
+            raise MeasureError(f"bias not settled by the end ({mode})")
+        ready.append(time[off[-1]] if off.size else time[0])
+        value = (max(ready) - params["ramp_start"]) * 1e6
+        print(f"ready_{mode}_us = {value:.3f}")
+        results.append(value)
+    print(f"ready_us = {worst(results, 'max'):.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures from a bench's waveforms")
+    parser.add_argument("bench", choices=["loop", "ota_loop", "cmfb_step", "startup"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--preroll", type=int, default=None,
+                        help="cycles skipped after bs_valid (default: from params.txt)")
+    args = parser.parse_args(argv)
+    try:
+        if args.bench == "loop":
+            bench_loop(args.folder, args.preroll)
+        elif args.bench == "ota_loop":
+            bench_ota_loop(args.folder)
+        elif args.bench == "cmfb_step":
+            bench_cmfb_step(args.folder)
+        else:
+            bench_startup(args.folder)
+    except (MeasureError, KeyError) as error:
+        print(f"measure: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

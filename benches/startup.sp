@@ -1,0 +1,80 @@
+startup: supply ramp to settled bias and common mode
+* ==============================================================================
+* startup.sp                    Start-up from a 5 us supply ramp
+* ==============================================================================
+* IBIAS and CLK run from the start and RST_N stays low, as at power-up.
+
+.include $ROOT/spice/integrator1.spice
+.include $ROOT/spice/integrator2.spice
+.include $ROOT/spice/modulator.spice
+.include $ROOT/build/rtl/dsm_ctrl.spice
+
+.param fclk   = 12.8e6
+.param range  = 0
+.param tclk   = {1/fclk}
+.param tramp  = 5u
+.param tstop  = 16u
+
+vdda   vdda_s 0 pwl(0 0 {tramp} {vdd})
+rdda   vdda_s vdda 0.2
+vddd   vddd_s 0 pwl(0 0 {tramp} {vddd})
+rddd   vddd_s vddd 0.2
+vssa   vssa 0 0
+vssd   vssd 0 0
+vrefp  vrefp_s 0 pwl(0 0 {tramp} 0.80)
+rrefp  vrefp_s vrefp 10
+vrefn  vrefn_s 0 pwl(0 0 {tramp} 0.30)
+rrefn  vrefn_s vrefn 10
+vvcm   vcm_s 0 pwl(0 0 {tramp} 0.55)
+rvcm   vcm_s vcm 100
+ibias  vdda ibias_pin 10u
+rbias  vdda ibias_pin 10meg
+vinp   inp_s 0 pwl(0 0 {tramp} 0.675)
+rinp   inp_s inp 50
+vinn   inn_s 0 pwl(0 0 {tramp} 0.425)
+rinn   inn_s inn 50
+vclk   clk_s 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk-1n} {tclk})
+rclk   clk_s clk 50
+vrange range_s 0 pwl(0 0 {tramp} {range*vddd})
+rrange range_s range 1k
+vrst   rst_n 0 0
+cbs    bs 0 20f
+
+xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm ibias_pin clk range rst_n bs modulator
+
+.csparam tstop = {tstop}
+
+.options method=gear reltol=1e-4
+.save v(clk) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vbn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "vcm 0.55" > params.txt
+echo "cm_tolerance 0.010" >> params.txt
+echo "bias_tolerance 0.01" >> params.txt
+echo "ramp_start 0" >> params.txt
+
+tran 0.5n $&tstop
+let o1p = v(xdut.o1p)
+let o1n = v(xdut.o1n)
+let o2p = v(xdut.o2p)
+let o2n = v(xdut.o2n)
+let vbn = v(xdut.vbn)
+wrdata startup_fast.dat v(clk) o1p o1n o2p o2n vbn
+destroy all
+
+alterparam range = 1
+alterparam fclk = 3.2e6
+reset
+tran 1n $&tstop
+let o1p = v(xdut.o1p)
+let o1n = v(xdut.o1n)
+let o2p = v(xdut.o2p)
+let o2n = v(xdut.o2n)
+let vbn = v(xdut.vbn)
+wrdata startup_slow.dat v(clk) o1p o1n o2p o2n vbn
+rusage totcputime
+.endc
+.end

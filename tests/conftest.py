@@ -1,0 +1,8 @@
+# ==============================================================================
+# conftest.py                   Test path to the bench measurements
+# ==============================================================================
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
