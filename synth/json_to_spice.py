@@ -70,6 +70,13 @@ def main():
     cell_pins = read_cell_pins(args.cell_spice)
     names = name_nets(module)
 
+    # Unnamed constant nets are named after their tie cell
+    for cell in module["cells"].values():
+        for pin, level in (("L_HI", "logic_one"), ("L_LO", "logic_zero")):
+            bits = cell["connections"].get(pin)
+            if bits and bits[0] not in names:
+                names[bits[0]] = level
+
     instances = []
     for cell in module["cells"].values():
         kind = cell["type"]
@@ -94,6 +101,9 @@ def main():
         instances.append((driven, nodes, kind))
 
     instances.sort()
+    for name in set(names.values()):
+        if name.lower().startswith("sg13g2"):
+            sys.exit(f"net {name} would clash with a kit cell name")
     ports = " ".join(names[bit] for info in module["ports"].values() for bit in info["bits"])
 
     lines = [
