@@ -835,7 +835,7 @@ C {devices/lab_pin.sym} 1200 2200 0 0 {name=l_mnn2b_-20_0 lab=p1d}
 N 1280 2200 1320 2200 {lab=VSSD}
 C {devices/lab_pin.sym} 1320 2200 0 1 {name=l_mnn2b_20_0 lab=VSSD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2400 0 0 {name=MND1A
-l=1u
+l=0.4u
 w=0.3u
 ng=1
 m=1
@@ -856,7 +856,7 @@ N 1280 2400 1320 2400 {lab=VSSD}
 C {devices/lab_pin.sym} 1320 2400 0 1 {name=l_mnd1a_20_0 lab=VSSD}
 T {gap delay, long channel} 1370 2355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2600 0 0 {name=MPD1A
-l=1u
+l=0.4u
 w=0.3u
 ng=1
 m=1
@@ -876,7 +876,7 @@ C {devices/lab_pin.sym} 1200 2600 0 0 {name=l_mpd1a_-20_0 lab=P1}
 N 1280 2600 1320 2600 {lab=VDDD}
 C {devices/lab_pin.sym} 1320 2600 0 1 {name=l_mpd1a_20_0 lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2800 0 0 {name=MND1B
-l=1u
+l=0.4u
 w=0.3u
 ng=1
 m=1
@@ -897,7 +897,7 @@ N 1280 2800 1320 2800 {lab=VSSD}
 C {devices/lab_pin.sym} 1320 2800 0 1 {name=l_mnd1b_20_0 lab=VSSD}
 T {gap delay, long channel} 1370 2755 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3000 0 0 {name=MPD1B
-l=1u
+l=0.4u
 w=0.3u
 ng=1
 m=1
@@ -917,7 +917,7 @@ C {devices/lab_pin.sym} 1200 3000 0 0 {name=l_mpd1b_-20_0 lab=d1}
 N 1280 3000 1320 3000 {lab=VDDD}
 C {devices/lab_pin.sym} 1320 3000 0 1 {name=l_mpd1b_20_0 lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3200 0 0 {name=MND2A
-l=1u
+l=0.4u
 w=0.3u
 ng=1
 m=1
@@ -938,7 +938,7 @@ N 1280 3200 1320 3200 {lab=VSSD}
 C {devices/lab_pin.sym} 1320 3200 0 1 {name=l_mnd2a_20_0 lab=VSSD}
 T {gap delay, long channel} 1370 3155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3400 0 0 {name=MPD2A
-l=1u
+l=0.4u
 w=0.3u
 ng=1
 m=1
@@ -958,7 +958,7 @@ C {devices/lab_pin.sym} 1200 3400 0 0 {name=l_mpd2a_-20_0 lab=P2}
 N 1280 3400 1320 3400 {lab=VDDD}
 C {devices/lab_pin.sym} 1320 3400 0 1 {name=l_mpd2a_20_0 lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3600 0 0 {name=MND2B
-l=1u
+l=0.4u
 w=0.3u
 ng=1
 m=1
@@ -979,7 +979,7 @@ N 1280 3600 1320 3600 {lab=VSSD}
 C {devices/lab_pin.sym} 1320 3600 0 1 {name=l_mnd2b_20_0 lab=VSSD}
 T {gap delay, long channel} 1370 3555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3800 0 0 {name=MPD2B
-l=1u
+l=0.4u
 w=0.3u
 ng=1
 m=1
