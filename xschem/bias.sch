@@ -16,7 +16,7 @@ C {opin.sym} 40 140 0 0 {name=p6 lab=VBREF}
 C {iopin.sym} 40 160 0 0 {name=p7 lab=VDDA}
 C {iopin.sym} 40 180 0 0 {name=p8 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MB0
-l=0.5u
+l=1u
 w=4u
 ng=1
 m=1
@@ -33,7 +33,7 @@ C {lab_pin.sym} 220 230 0 1 {name=l3 lab=VSSA}
 C {lab_pin.sym} 220 200 0 1 {name=l4 lab=VSSA}
 T {reference diode, unit of every NMOS source} 240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MC0
-l=0.5u
+l=1u
 w=4u
 ng=1
 m=1
@@ -61,7 +61,7 @@ C {lab_pin.sym} 840 170 0 1 {name=l13 lab=IBIAS}
 C {lab_pin.sym} 840 230 0 1 {name=l14 lab=VBNC}
 T {10k, gate-only load, no DC drop} 880 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 200 0 0 {name=MB1
-l=0.5u
+l=1u
 w=4u
 ng=1
 m=1
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1180 230 0 1 {name=l19 lab=VSSA}
 C {lab_pin.sym} 1180 200 0 1 {name=l20 lab=VSSA}
 T {slow-range copy of MB0} 1200 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 200 0 0 {name=MC1
-l=0.5u
+l=1u
 w=4u
 ng=1
 m=1
@@ -128,7 +128,7 @@ C {lab_pin.sym} 180 460 0 0 {name=l36 lab=RANGEB}
 C {lab_pin.sym} 220 430 0 1 {name=l37 lab=sw1}
 C {lab_pin.sym} 220 460 0 1 {name=l38 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 460 0 0 {name=MB2
-l=0.5u
+l=1u
 w=4u
 ng=1
 m=1
@@ -144,7 +144,7 @@ C {lab_pin.sym} 500 460 0 0 {name=l41 lab=VBN}
 C {lab_pin.sym} 540 490 0 1 {name=l42 lab=VSSA}
 C {lab_pin.sym} 540 460 0 1 {name=l43 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 460 0 0 {name=MC2
-l=0.5u
+l=1u
 w=4u
 ng=1
 m=1
@@ -192,7 +192,7 @@ C {lab_pin.sym} 1460 460 0 0 {name=l56 lab=RANGEB}
 C {lab_pin.sym} 1500 430 0 1 {name=l57 lab=sw2}
 C {lab_pin.sym} 1500 460 0 1 {name=l58 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 460 0 0 {name=MB3
-l=0.5u
+l=1u
 w=4u
 ng=1
 m=1
@@ -208,7 +208,7 @@ C {lab_pin.sym} 1780 460 0 0 {name=l61 lab=VBN}
 C {lab_pin.sym} 1820 490 0 1 {name=l62 lab=VSSA}
 C {lab_pin.sym} 1820 460 0 1 {name=l63 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 720 0 0 {name=MC3
-l=0.5u
+l=1u
 w=4u
 ng=1
 m=1

@@ -20,8 +20,8 @@ C {iopin.sym} 40 220 0 0 {name=p10 lab=VDDA}
 C {iopin.sym} 40 240 0 0 {name=p11 lab=VSSA}
 C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CFP
 model=cap_cmim
-w=10u
-l=10u
+w=16u
+l=16u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 1 {name=l1 lab=OUTP}
@@ -29,16 +29,16 @@ C {lab_pin.sym} 200 230 0 1 {name=l2 lab=CMFB}
 T {fixed sense cap} 240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=CFN
 model=cap_cmim
-w=10u
-l=10u
+w=16u
+l=16u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l5 lab=OUTN}
 C {lab_pin.sym} 520 230 0 1 {name=l6 lab=CMFB}
 C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=CSAP
 model=cap_cmim
-w=7u
-l=7u
+w=12u
+l=12u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 840 170 0 1 {name=l8 lab=tap}
@@ -175,8 +175,8 @@ C {lab_pin.sym} 1500 430 0 1 {name=l50 lab=CMFB}
 C {lab_pin.sym} 1500 460 0 1 {name=l51 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 1800 460 0 0 {name=CSBP
 model=cap_cmim
-w=7u
-l=7u
+w=12u
+l=12u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1800 430 0 1 {name=l53 lab=tbp}
@@ -311,8 +311,8 @@ C {lab_pin.sym} 540 950 0 1 {name=l93 lab=CMFB}
 C {lab_pin.sym} 540 980 0 1 {name=l94 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 840 980 0 0 {name=CSAN
 model=cap_cmim
-w=7u
-l=7u
+w=12u
+l=12u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 840 950 0 1 {name=l96 lab=tan}
@@ -447,8 +447,8 @@ C {lab_pin.sym} 1500 1210 0 1 {name=l136 lab=CMFB}
 C {lab_pin.sym} 1500 1240 0 1 {name=l137 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 1800 1240 0 0 {name=CSBN
 model=cap_cmim
-w=7u
-l=7u
+w=12u
+l=12u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1800 1210 0 1 {name=l139 lab=tbn}

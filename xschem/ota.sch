@@ -19,33 +19,33 @@ C {ipin.sym} 40 200 0 0 {name=p9 lab=RANGEB}
 C {iopin.sym} 40 220 0 0 {name=p10 lab=VDDA}
 C {iopin.sym} 40 240 0 0 {name=p11 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M0
-l=0.5u
-w=48u
-ng=12
+l=1u
+w=32u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=8.12p
-ad=6.96p
-ps=60.06u
-pd=51.48u
+as=5.8p
+ad=4.64p
+ps=42.9u
+pd=34.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 170 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=VBN}
 C {lab_pin.sym} 220 230 0 1 {name=l3 lab=VSSA}
 C {lab_pin.sym} 220 200 0 1 {name=l4 lab=VSSA}
-T {120 uA, 12 reference fingers} 240 240 0 0 0.2 0.2 {}
+T {80 uA, 8 reference fingers} 240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M1
-l=0.3u
-w=64u
-ng=16
+l=1.5u
+w=48u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=10.44p
-ad=9.28p
-ps=77.22u
-pd=68.64u
+as=8.7p
+ad=6.96p
+ps=62.9u
+pd=50.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 170 0 1 {name=l7 lab=out1n}
 C {lab_pin.sym} 500 200 0 0 {name=l8 lab=INP}
@@ -53,32 +53,32 @@ C {lab_pin.sym} 540 230 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 540 200 0 1 {name=l10 lab=VSSA}
 T {weak inversion for gm/I} 560 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=M2
-l=0.3u
-w=64u
-ng=16
+l=1.5u
+w=48u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=10.44p
-ad=9.28p
-ps=77.22u
-pd=68.64u
+as=8.7p
+ad=6.96p
+ps=62.9u
+pd=50.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 170 0 1 {name=l13 lab=out1p}
 C {lab_pin.sym} 820 200 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 860 230 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 860 200 0 1 {name=l16 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 200 0 0 {name=M3
-l=0.5u
-w=12u
-ng=4
+l=1u
+w=24u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.61p
-ad=1.74p
-ps=19.74u
-pd=13.16u
+as=4.35p
+ad=3.48p
+ps=32.9u
+pd=26.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1180 230 0 1 {name=l18 lab=out1n}
 C {lab_pin.sym} 1140 200 0 0 {name=l19 lab=cm1}
@@ -86,16 +86,16 @@ C {lab_pin.sym} 1180 170 0 1 {name=l20 lab=VDDA}
 C {lab_pin.sym} 1180 200 0 1 {name=l21 lab=VDDA}
 T {stage-1 load} 1200 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 200 0 0 {name=M4
-l=0.5u
-w=12u
-ng=4
+l=1u
+w=24u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.61p
-ad=1.74p
-ps=19.74u
-pd=13.16u
+as=4.35p
+ad=3.48p
+ps=32.9u
+pd=26.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1500 230 0 1 {name=l24 lab=out1p}
 C {lab_pin.sym} 1460 200 0 0 {name=l25 lab=cm1}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 1500 170 0 1 {name=l26 lab=VDDA}
 C {lab_pin.sym} 1500 200 0 1 {name=l27 lab=VDDA}
 C {sg13g2_pr/rhigh.sym} 1800 200 0 0 {name=RCM1
 w=0.5u
-l=120u
+l=300u
 model=rhigh
 body=VSSA
 spiceprefix=X
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1800 230 0 1 {name=l30 lab=cm1}
 T {CM sense sets stage-1 level} 1840 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 460 0 0 {name=RCM2
 w=0.5u
-l=120u
+l=300u
 model=rhigh
 body=VSSA
 spiceprefix=X
@@ -123,40 +123,40 @@ m=1}
 C {lab_pin.sym} 200 430 0 1 {name=l33 lab=out1p}
 C {lab_pin.sym} 200 490 0 1 {name=l34 lab=cm1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 460 0 0 {name=M5
-l=0.5u
-w=36u
-ng=12
+l=1u
+w=120u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=6.09p
-ad=5.22p
-ps=46.06u
-pd=39.48u
+as=18.27p
+ad=17.4p
+ps=138.2u
+pd=131.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 490 0 1 {name=l36 lab=OUTP}
 C {lab_pin.sym} 500 460 0 0 {name=l37 lab=out1n}
 C {lab_pin.sym} 540 430 0 1 {name=l38 lab=VDDA}
 C {lab_pin.sym} 540 460 0 1 {name=l39 lab=VDDA}
-T {mirrors load, 3x} 560 500 0 0 0.2 0.2 {}
+T {mirrors load, 5x} 560 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 460 0 0 {name=M6
-l=0.5u
-w=36u
-ng=12
+l=1u
+w=120u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=6.09p
-ad=5.22p
-ps=46.06u
-pd=39.48u
+as=18.27p
+ad=17.4p
+ps=138.2u
+pd=131.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 490 0 1 {name=l42 lab=OUTN}
 C {lab_pin.sym} 820 460 0 0 {name=l43 lab=out1p}
 C {lab_pin.sym} 860 430 0 1 {name=l44 lab=VDDA}
 C {lab_pin.sym} 860 460 0 1 {name=l45 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 460 0 0 {name=M7
-l=0.5u
+l=1u
 w=68u
 ng=17
 m=1
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1180 490 0 1 {name=l49 lab=VSSA}
 C {lab_pin.sym} 1180 460 0 1 {name=l50 lab=VSSA}
 T {CM control, needs VBN at balance} 1200 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 460 0 0 {name=M8
-l=0.5u
+l=1u
 w=68u
 ng=17
 m=1
@@ -190,7 +190,7 @@ C {lab_pin.sym} 1500 490 0 1 {name=l55 lab=VSSA}
 C {lab_pin.sym} 1500 460 0 1 {name=l56 lab=VSSA}
 C {sg13g2_pr/rppd.sym} 1800 460 0 0 {name=RZP
 w=1u
-l=3u
+l=5u
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -201,7 +201,7 @@ C {lab_pin.sym} 1800 490 0 1 {name=l59 lab=zp}
 T {nulling resistor} 1840 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 720 0 0 {name=RZSP
 w=1u
-l=9u
+l=20u
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -254,7 +254,7 @@ C {lab_pin.sym} 1160 750 0 1 {name=l78 lab=OUTP}
 T {Miller cap} 1200 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1480 720 0 0 {name=RZN
 w=1u
-l=3u
+l=5u
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -264,7 +264,7 @@ C {lab_pin.sym} 1480 690 0 1 {name=l81 lab=out1p}
 C {lab_pin.sym} 1480 750 0 1 {name=l82 lab=zn}
 C {sg13g2_pr/rppd.sym} 1800 720 0 0 {name=RZSN
 w=1u
-l=9u
+l=20u
 model=rppd
 body=VSSA
 spiceprefix=X
