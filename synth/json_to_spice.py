@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import os
 import re
 import sys
 
@@ -60,14 +61,17 @@ def name_nets(module):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("json_netlist")
-    parser.add_argument("cell_spice")
+    parser.add_argument("output")
+    parser.add_argument("--cells", default=os.path.join(
+        os.environ.get("PDK_ROOT", "/opt/pdk"),
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"))
     parser.add_argument("--top", default="dsm_ctrl")
     parser.add_argument("--source", default="rtl/dsm_ctrl.sv")
     args = parser.parse_args()
 
     with open(args.json_netlist) as handle:
         module = json.load(handle)["modules"][args.top]
-    cell_pins = read_cell_pins(args.cell_spice)
+    cell_pins = read_cell_pins(args.cells)
     names = name_nets(module)
 
     # Unnamed constant nets are named after their tie cell
@@ -81,7 +85,7 @@ def main():
     for cell in module["cells"].values():
         kind = cell["type"]
         if kind not in cell_pins:
-            sys.exit(f"cell type {kind} is not in {args.cell_spice}")
+            sys.exit(f"cell type {kind} is not in {args.cells}")
         nodes = []
         for pin in cell_pins[kind]:
             if pin in POWER_PINS:
@@ -118,7 +122,8 @@ def main():
     for driven, nodes, kind in instances:
         lines.append(f"X{driven} {' '.join(nodes)} {kind}")
     lines.append(f".ends {args.top}")
-    print("\n".join(lines))
+    with open(args.output, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
