@@ -26,7 +26,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} 200 230 0 1 {name=l2 lab=CMFB}
-T {fixed sense cap} 240 240 0 0 0.2 0.2 {}
+T {0.38 pF fixed sense cap} 240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=CFN
 model=cap_cmim
 w=16u
@@ -43,7 +43,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 840 170 0 1 {name=l8 lab=tap}
 C {lab_pin.sym} 840 230 0 1 {name=l9 lab=bap}
-T {sampled cap} 880 240 0 0 0.2 0.2 {}
+T {0.22 pF sampled cap} 880 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 200 0 0 {name=SAP1N
 l=0.13u
 w=1u

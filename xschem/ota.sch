@@ -51,7 +51,7 @@ C {lab_pin.sym} 540 170 0 1 {name=l7 lab=out1n}
 C {lab_pin.sym} 500 200 0 0 {name=l8 lab=INP}
 C {lab_pin.sym} 540 230 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 540 200 0 1 {name=l10 lab=VSSA}
-T {weak inversion for gm/I} 560 240 0 0 0.2 0.2 {}
+T {long L, NMOS ro is poor} 560 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=M2
 l=1.5u
 w=48u
@@ -84,7 +84,7 @@ C {lab_pin.sym} 1180 230 0 1 {name=l18 lab=out1n}
 C {lab_pin.sym} 1140 200 0 0 {name=l19 lab=cm1}
 C {lab_pin.sym} 1180 170 0 1 {name=l20 lab=VDDA}
 C {lab_pin.sym} 1180 200 0 1 {name=l21 lab=VDDA}
-T {stage-1 load} 1200 240 0 0 0.2 0.2 {}
+T {stage-1 load, L=1u for ro} 1200 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 200 0 0 {name=M4
 l=1u
 w=24u
@@ -111,7 +111,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1800 170 0 1 {name=l29 lab=out1n}
 C {lab_pin.sym} 1800 230 0 1 {name=l30 lab=cm1}
-T {CM sense sets stage-1 level} 1840 240 0 0 0.2 0.2 {}
+T {about 0.9 Mohm, CM sense for stage 1} 1840 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 460 0 0 {name=RCM2
 w=0.5u
 l=300u
@@ -171,7 +171,7 @@ C {lab_pin.sym} 1180 430 0 1 {name=l47 lab=OUTP}
 C {lab_pin.sym} 1140 460 0 0 {name=l48 lab=CMFB}
 C {lab_pin.sym} 1180 490 0 1 {name=l49 lab=VSSA}
 C {lab_pin.sym} 1180 460 0 1 {name=l50 lab=VSSA}
-T {CM control, needs VBN at balance} 1200 500 0 0 0.2 0.2 {}
+T {17 of 20 fingers puts CMFB on VBREF} 1200 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 460 0 0 {name=M8
 l=1u
 w=68u
@@ -190,7 +190,7 @@ C {lab_pin.sym} 1500 490 0 1 {name=l55 lab=VSSA}
 C {lab_pin.sym} 1500 460 0 1 {name=l56 lab=VSSA}
 C {sg13g2_pr/rppd.sym} 1800 460 0 0 {name=RZP
 w=1u
-l=5u
+l=2.5u
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -198,7 +198,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1800 430 0 1 {name=l58 lab=out1n}
 C {lab_pin.sym} 1800 490 0 1 {name=l59 lab=zp}
-T {nulling resistor} 1840 500 0 0 0.2 0.2 {}
+T {about 0.7 kohm nulling resistor} 1840 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 720 0 0 {name=RZSP
 w=1u
 l=20u
@@ -209,18 +209,18 @@ b=0
 m=1}
 C {lab_pin.sym} 200 690 0 1 {name=l62 lab=zp}
 C {lab_pin.sym} 200 750 0 1 {name=l63 lab=cp}
-T {slow-range add-on} 240 760 0 0 0.2 0.2 {}
+T {5.2 kohm added in slow range} 240 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 720 0 0 {name=MZNP
 l=0.13u
-w=4u
+w=10u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.16p
-ad=1.16p
-ps=8.58u
-pd=8.58u
+as=2.9p
+ad=2.9p
+ps=20.58u
+pd=20.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 690 0 1 {name=l66 lab=zp}
 C {lab_pin.sym} 500 720 0 0 {name=l67 lab=RANGEB}
@@ -229,15 +229,15 @@ C {lab_pin.sym} 540 720 0 1 {name=l69 lab=VSSA}
 T {shorts add-on in fast range} 560 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 720 0 0 {name=MZPP
 l=0.13u
-w=8u
+w=20u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.32p
-ad=2.32p
-ps=16.58u
-pd=16.58u
+as=5.8p
+ad=5.8p
+ps=40.58u
+pd=40.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 750 0 1 {name=l72 lab=zp}
 C {lab_pin.sym} 820 720 0 0 {name=l73 lab=RANGE}
@@ -245,16 +245,16 @@ C {lab_pin.sym} 860 690 0 1 {name=l74 lab=cp}
 C {lab_pin.sym} 860 720 0 1 {name=l75 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 1160 720 0 0 {name=CCP
 model=cap_cmim
-w=30u
-l=30u
+w=34u
+l=34u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1160 690 0 1 {name=l77 lab=cp}
 C {lab_pin.sym} 1160 750 0 1 {name=l78 lab=OUTP}
-T {Miller cap} 1200 760 0 0 0.2 0.2 {}
+T {1.7 pF Miller cap} 1200 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1480 720 0 0 {name=RZN
 w=1u
-l=5u
+l=2.5u
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -274,15 +274,15 @@ C {lab_pin.sym} 1800 690 0 1 {name=l84 lab=zn}
 C {lab_pin.sym} 1800 750 0 1 {name=l85 lab=cn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 980 0 0 {name=MZNN
 l=0.13u
-w=4u
+w=10u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.16p
-ad=1.16p
-ps=8.58u
-pd=8.58u
+as=2.9p
+ad=2.9p
+ps=20.58u
+pd=20.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 950 0 1 {name=l87 lab=zn}
 C {lab_pin.sym} 180 980 0 0 {name=l88 lab=RANGEB}
@@ -290,15 +290,15 @@ C {lab_pin.sym} 220 1010 0 1 {name=l89 lab=cn}
 C {lab_pin.sym} 220 980 0 1 {name=l90 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 980 0 0 {name=MZPN
 l=0.13u
-w=8u
+w=20u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.32p
-ad=2.32p
-ps=16.58u
-pd=16.58u
+as=5.8p
+ad=5.8p
+ps=40.58u
+pd=40.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 1010 0 1 {name=l92 lab=zn}
 C {lab_pin.sym} 500 980 0 0 {name=l93 lab=RANGE}
@@ -306,8 +306,8 @@ C {lab_pin.sym} 540 950 0 1 {name=l94 lab=cn}
 C {lab_pin.sym} 540 980 0 1 {name=l95 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 840 980 0 0 {name=CCN
 model=cap_cmim
-w=30u
-l=30u
+w=34u
+l=34u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 840 950 0 1 {name=l97 lab=cn}
@@ -328,4 +328,4 @@ C {lab_pin.sym} 1180 950 0 1 {name=l100 lab=VSSA}
 C {lab_pin.sym} 1140 980 0 0 {name=l101 lab=VBNC}
 C {lab_pin.sym} 1180 1010 0 1 {name=l102 lab=VSSA}
 C {lab_pin.sym} 1180 980 0 1 {name=l103 lab=VSSA}
-T {VBNC only decoupled here} 1200 1020 0 0 0.2 0.2 {}
+T {VBNC unused in this OTA, decoupled} 1200 1020 0 0 0.2 0.2 {}
