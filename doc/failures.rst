@@ -5,7 +5,7 @@
 1 Failures
 ==========
 
-No design failure has been recorded yet, because no bench has been run on the whole circuit.
+No bench has been run on the whole circuit yet. The failure below was met in scratch runs of one block.
 
 1.1 OTA gain short of 60 dB
 ---------------------------
