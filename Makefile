@@ -18,12 +18,16 @@ NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 .PHONY: netlist
 netlist: $(NETLISTS)
 
-# xschem exits non-zero on an unconnected pin, which stops the build here.
+# xschem exits non-zero on an unconnected pin, which stops the build here. It
+# also drops a cell's own parameters from the top .subckt line, so they are put
+# back from the template of the schematic.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	@params=$$(sed -n 's/^template="name=[^ ]* \(.*\)"$$/\1/p' $<); \
+	    [ -z "$$params" ] || sed -i "s/^\.subckt $* .*/& $$params/" $@
 
 # ------------------------------------------------------------------------------
 # Logic netlist

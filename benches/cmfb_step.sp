@@ -13,7 +13,8 @@ cmfb_step: output common-mode settling after a 100 mV input step
 .param tclk   = {1/fclk}
 .param tramp  = 1u
 .param tstep  = {ceil(3u/tclk + 36*range)*tclk + 0.3*tclk}
-.param tstop  = {tstep + 40*tclk}
+.param tstop  = {tstep + 60*tclk}
+.param tmax   = {tclk/16}
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -64,8 +65,9 @@ xsr    setb rstb q qb vddd vssa sr_latch
 
 .csparam tstop = {tstop}
 .csparam tstep = {tstep}
+.csparam tmax  = {tmax}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .save v(clk) v(o1p) v(o1n) v(o2p) v(o2n)
 
 .control
@@ -74,7 +76,7 @@ set wr_singlescale
 set wr_vecnames
 echo "tolerance 1e-3" > params.txt
 
-tran 0.2n $&tstop
+tran $&tmax $&tstop
 wrdata step_fast.dat v(clk) v(o1p) v(o1n) v(o2p) v(o2n)
 echo "step_fast $&tstep" >> params.txt
 destroy all
@@ -82,7 +84,7 @@ destroy all
 alterparam range = 1
 alterparam fclk = 3.2e6
 reset
-tran 0.5n $&tstop
+tran $&tmax $&tstop
 wrdata step_slow.dat v(clk) v(o1p) v(o1n) v(o2p) v(o2n)
 echo "step_slow $&tstep" >> params.txt
 rusage totcputime

@@ -11,11 +11,12 @@
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* Supplies ramp over tramp. RST_N rises at trst, a quarter period after a rising
-* edge, which is later than the start-up row allows the modulator to take.
+* Supplies ramp over tramp. RST_N rises a quarter period after the first rising
+* edge past 10 us, the longest start-up that the specification allows.
 .param tclk   = {1/fclk}
 .param tramp  = 5u
-.param trst   = {ceil(12u/tclk)*tclk + 0.25*tclk}
+.param trst   = {ceil(10u/tclk)*tclk + 0.25*tclk}
+.param tstep  = {tclk/16}
 .param tstop  = {trst + (cycles + preroll + 12)*tclk}
 .param vinp   = 0.675
 .param vinn   = 0.425
@@ -60,11 +61,12 @@ cbs    bs 0 20f
 xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm ibias_pin clk range rst_n bs modulator
 
 .csparam tstop = {tstop}
+.csparam tstep = {tstep}
 .csparam vsupd = {vddd}
 .csparam ncycles = {cycles}
 .csparam nskip = {preroll}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3 klu
 .save v(clk) v(bs) v(xdut.bsvalid) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 +     v(vdda) v(vddd) i(vdda) i(vddd)
 
@@ -72,7 +74,7 @@ xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm ibias_pin clk range rst_n bs 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n $&tstop
+tran $&tstep $&tstop
 rusage totcputime
 let bsvalid = v(xdut.bsvalid)
 let o1p = v(xdut.o1p)

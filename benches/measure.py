@@ -329,7 +329,7 @@ def bench_ota_loop(folder):
             print(f"gain_int{stage}_{mode}_db = {gains[(mode, stage)]:.2f}")
             print(f"gain_swing_int{stage}_{mode}_db = {20 * math.log10(min(spread)):.2f}")
 
-    print(f"gain_db = {worst([gains[('fast', s)] for s in '12'], 'min'):.2f}")
+    print(f"gain_db = {worst(gains.values(), 'min'):.2f}")
     print(f"pm_deg = {worst([margins[('fast', s)] for s in '12'], 'min'):.2f}")
     print(f"pm_slow_deg = {worst([margins[('slow', s)] for s in '12'], 'min'):.2f}")
     print(f"ugbw_mhz = {worst([crossings[('fast', s)] for s in '12'], 'min') / 1e6:.2f}")
@@ -343,12 +343,16 @@ def bench_cmfb_step(folder):
         time = column(waves, "time")
         edges = rising_edges(time, column(waves, "clk"))
         step = params[f"step_{mode}"]
-        start = int(np.searchsorted(edges, step))
+
+        # The DACs alternate each cycle, so the common mode is averaged over
+        # pairs of cycles, counted from the first edge after the step.
+        first = int(np.searchsorted(edges, step))
+        pairs = edges[first::2]
         worst_stage = []
         for stage in ("1", "2"):
             common = 0.5 * (column(waves, f"o{stage}p") + column(waves, f"o{stage}n"))
-            means = cycle_means(time, common, edges)
-            cycles = settle_cycles(means, start, params["tolerance"])
+            means = cycle_means(time, common, pairs)
+            cycles = 2 * settle_cycles(means, 0, params["tolerance"])
             worst_stage.append(cycles)
             print(f"settle_int{stage}_{mode}_cycles = {cycles}")
         results.append(worst(worst_stage, "max"))

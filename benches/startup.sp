@@ -13,7 +13,8 @@ startup: supply ramp to settled bias and common mode
 .param range  = 0
 .param tclk   = {1/fclk}
 .param tramp  = 5u
-.param tstop  = 16u
+.param tstop  = 14u
+.param tstep  = {tclk/16}
 
 vdda   vdda_s 0 pwl(0 0 {tramp} {vdd})
 rdda   vdda_s vdda 0.2
@@ -43,8 +44,9 @@ cbs    bs 0 20f
 xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm ibias_pin clk range rst_n bs modulator
 
 .csparam tstop = {tstop}
+.csparam tstep = {tstep}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3 klu
 .save v(clk) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vbn)
 
 .control
@@ -56,7 +58,7 @@ echo "cm_tolerance 0.010" >> params.txt
 echo "bias_tolerance 0.01" >> params.txt
 echo "ramp_start 0" >> params.txt
 
-tran 0.5n $&tstop
+tran $&tstep $&tstop
 let o1p = v(xdut.o1p)
 let o1n = v(xdut.o1n)
 let o2p = v(xdut.o2p)
@@ -68,7 +70,7 @@ destroy all
 alterparam range = 1
 alterparam fclk = 3.2e6
 reset
-tran 1n $&tstop
+tran $&tstep $&tstop
 let o1p = v(xdut.o1p)
 let o1n = v(xdut.o1n)
 let o2p = v(xdut.o2p)

@@ -14,32 +14,22 @@ module dsm_ctrl (
 );
 
   // ---------------------------------------------------------------------------
-  // Reset synchroniser
+  // Reset sequence
   // ---------------------------------------------------------------------------
 
-  logic [1:0] sync;
+  // A released RST_N shifts a one along the chain. The first two stages are the
+  // reset synchroniser, int_reset drops on the fourth rising edge after RST_N
+  // rises, and bs_valid rises on the fifth with the first bitstream sample.
+  logic [4:0] stage;
   logic       rst_sync_n;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) sync <= '0;
-    else        sync <= {sync[0], 1'b1};
+    if (!rst_n) stage <= '0;
+    else        stage <= {stage[3:0], 1'b1};
 
-  assign rst_sync_n = sync[1];
-
-  // ---------------------------------------------------------------------------
-  // Integrator reset and valid flag
-  // ---------------------------------------------------------------------------
-
-  // The released reset shifts through four stages before int_reset drops, and
-  // a fifth stage raises bs_valid together with the first bitstream sample.
-  logic [4:0] stage;
-
-  always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) stage <= '0;
-    else             stage <= {stage[3:0], rst_sync_n};
-
-  assign int_reset = ~stage[3];
-  assign bs_valid  = stage[4];
+  assign rst_sync_n = stage[1];
+  assign int_reset  = ~stage[3];
+  assign bs_valid   = stage[4];
 
   // ---------------------------------------------------------------------------
   // Bitstream register

@@ -32,36 +32,8 @@ xdacn BIT  dacn VREFP VREFN VDDA VSSA dac_switch
 * ------------------------------------------------------------------------------
 * C1, 15 units a side (9.75 pF, 39 pF slow)
 * ------------------------------------------------------------------------------
-xc1p_1 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1p_2 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1p_3 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1p_4 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1p_5 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1p_6 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1p_7 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1p_8 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1p_9 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1p_10 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1p_11 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1p_12 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1p_13 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1p_14 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1p_15 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc1n_1 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc1n_2 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc1n_3 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc1n_4 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc1n_5 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc1n_6 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc1n_7 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc1n_8 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc1n_9 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc1n_10 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc1n_11 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc1n_12 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc1n_13 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc1n_14 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc1n_15 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
+xc1p  OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank units=15
+xc1n  OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank units=15
 
 * ------------------------------------------------------------------------------
 * Reset switch drive

@@ -30,50 +30,14 @@ xdacn BIT  dacn VREFP VREFN VDDA VSSA dac_switch
 * ------------------------------------------------------------------------------
 * C0 moves charge on each DAC2 edge, which puts k0 = 6 C0/C2 = 0.67 of the
 * pulse straight onto the output and restores the full second-order NTF.
-xc0p_1 dacp SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc0p_2 dacp SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc0n_1 dacn SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc0n_2 dacn SUMN RANGE RANGEB VDDA VSSA cap_bank
+xc0p  dacp SUMP RANGE RANGEB VDDA VSSA cap_bank units=2
+xc0n  dacn SUMN RANGE RANGEB VDDA VSSA cap_bank units=2
 
 * ------------------------------------------------------------------------------
 * C2, 18 units a side (11.7 pF, 46.8 pF slow)
 * ------------------------------------------------------------------------------
-xc2p_1 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_2 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_3 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_4 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_5 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_6 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_7 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_8 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_9 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_10 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_11 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_12 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_13 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_14 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_15 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_16 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_17 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2p_18 OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank
-xc2n_1 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_2 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_3 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_4 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_5 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_6 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_7 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_8 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_9 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_10 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_11 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_12 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_13 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_14 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_15 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_16 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_17 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
-xc2n_18 OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank
+xc2p  OUTN SUMP RANGE RANGEB VDDA VSSA cap_bank units=18
+xc2n  OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank units=18
 
 * ------------------------------------------------------------------------------
 * Reset switch drive

@@ -37,13 +37,15 @@ C {lab_pin.sym} 520 170 0 1 {name=l5 lab=OUTN}
 C {lab_pin.sym} 520 230 0 1 {name=l6 lab=CMFB}
 C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=CSAP
 model=cap_cmim
-w=12u
-l=12u
+w=20u
+l=20u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 840 170 0 1 {name=l8 lab=tap}
 C {lab_pin.sym} 840 230 0 1 {name=l9 lab=bap}
-T {0.22 pF sampled cap} 880 240 0 0 0.2 0.2 {}
+T {0.6 pF sampled cap, against about
+1.8 pF on the CMFB node (sense caps and
+sink gates), so a step settles in 8 cycles} 880 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 200 0 0 {name=SAP1N
 l=0.13u
 w=1u
@@ -175,8 +177,8 @@ C {lab_pin.sym} 1500 430 0 1 {name=l50 lab=CMFB}
 C {lab_pin.sym} 1500 460 0 1 {name=l51 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 1800 460 0 0 {name=CSBP
 model=cap_cmim
-w=12u
-l=12u
+w=20u
+l=20u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1800 430 0 1 {name=l53 lab=tbp}
@@ -311,8 +313,8 @@ C {lab_pin.sym} 540 950 0 1 {name=l93 lab=CMFB}
 C {lab_pin.sym} 540 980 0 1 {name=l94 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 840 980 0 0 {name=CSAN
 model=cap_cmim
-w=12u
-l=12u
+w=20u
+l=20u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 840 950 0 1 {name=l96 lab=tan}
@@ -447,8 +449,8 @@ C {lab_pin.sym} 1500 1210 0 1 {name=l136 lab=CMFB}
 C {lab_pin.sym} 1500 1240 0 1 {name=l137 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 1800 1240 0 0 {name=CSBN
 model=cap_cmim
-w=12u
-l=12u
+w=20u
+l=20u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1800 1210 0 1 {name=l139 lab=tbn}
