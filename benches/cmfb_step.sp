@@ -13,16 +13,16 @@ cmfb_step: output common-mode settling after a 100 mV input step
 .param tclk   = {1/fclk}
 .param tramp  = 1u
 .param tstep  = {ceil(3u/tclk + 36*range)*tclk + 0.3*tclk}
-.param tstop  = {tstep + 60*tclk}
+.param tstop  = {tstep + 100*tclk}
 .param tmax   = {tclk/16}
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
 * ------------------------------------------------------------------------------
-vdda   vdda_s 0 pwl(0 0 {tramp} {vdd})
-rdda   vdda_s vdda 0.2
-vddd   vddd_s 0 pwl(0 0 {tramp} {vddd})
-rddd   vddd_s vddd 0.2
+* Driven directly: through 0.2 ohm, vdda stopped the solver with a timestep
+* too small.
+vdda   vdda 0 pwl(0 0 {tramp} {vdd})
+vddd   vddd 0 pwl(0 0 {tramp} {vddd})
 vssa   vssa 0 0
 vrefp  vrefp_s 0 pwl(0 0 {tramp} 0.80)
 rrefp  vrefp_s vrefp 10
@@ -49,6 +49,15 @@ vinp   inp_s 0 pwl(0 0 {tramp} 0.55 {tstep} 0.55 {tstep+2n} 0.65)
 rinp   inp_s inp 50
 vinn   inn_s 0 pwl(0 0 {tramp} 0.55 {tstep} 0.55 {tstep+2n} 0.65)
 rinn   inn_s inn 50
+
+* Pad, ESD and package, about 1 pF on each analog pin. Without it, vrefp
+* behind its 10 ohm source stopped the solver with a timestep too small.
+cpadrp vrefp     0 1p
+cpadrn vrefn     0 1p
+cpadcm vcm       0 1p
+cpadib ibias_pin 0 1p
+cpadip inp       0 1p
+cpadin inn       0 1p
 vbit   bit_s 0 pulse(0 {vddd} {0.75*tclk} 0.3n 0.3n {tclk-0.3n} {2*tclk})
 rbit   bit_s bit 50
 vbitb  bitb_s 0 pulse({vddd} 0 {0.75*tclk} 0.3n 0.3n {tclk-0.3n} {2*tclk})
@@ -67,7 +76,7 @@ xsr    setb rstb q qb vddd vssa sr_latch
 .csparam tstep = {tstep}
 .csparam tmax  = {tmax}
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4 abstol=1e-10 klu
 .save v(clk) v(o1p) v(o1n) v(o2p) v(o2n)
 
 .control

@@ -22,12 +22,12 @@
 .param vinn   = 0.425
 
 * ------------------------------------------------------------------------------
-* Supplies, each through its source resistance
+* Supplies
 * ------------------------------------------------------------------------------
-vdda   vdda_s 0 pwl(0 0 {tramp} {vdd})
-rdda   vdda_s vdda 0.2
-vddd   vddd_s 0 pwl(0 0 {tramp} {vddd})
-rddd   vddd_s vddd 0.2
+* Driven directly: through 0.2 ohm, vdda stopped the solver with a timestep
+* too small.
+vdda   vdda 0 pwl(0 0 {tramp} {vdd})
+vddd   vddd 0 pwl(0 0 {tramp} {vddd})
 vssa   vssa 0 0
 vssd   vssd 0 0
 
@@ -46,6 +46,15 @@ vinp   inp_s 0 pwl(0 0 {tramp} {vinp})
 rinp   inp_s inp 50
 vinn   inn_s 0 pwl(0 0 {tramp} {vinn})
 rinn   inn_s inn 50
+
+* Pad, ESD and package, about 1 pF on each analog pin. Without it, vrefp
+* behind its 10 ohm source stopped the solver with a timestep too small.
+cpadrp vrefp     0 1p
+cpadrn vrefn     0 1p
+cpadcm vcm       0 1p
+cpadib ibias_pin 0 1p
+cpadip inp       0 1p
+cpadin inn       0 1p
 
 * ------------------------------------------------------------------------------
 * Clock, range and reset
@@ -66,7 +75,7 @@ xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm ibias_pin clk range rst_n bs 
 .csparam ncycles = {cycles}
 .csparam nskip = {preroll}
 
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3 abstol=1e-10 klu
 .save v(clk) v(bs) v(xdut.bsvalid) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 +     v(vdda) v(vddd) i(vdda) i(vddd)
 
@@ -75,7 +84,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran $&tstep $&tstop
-rusage totcputime
+rusage all
 let bsvalid = v(xdut.bsvalid)
 let o1p = v(xdut.o1p)
 let o1n = v(xdut.o1n)

@@ -202,6 +202,20 @@ def phase_margin(frequencies, gain):
 # Gain from a slow ramp
 # ------------------------------------------------------------------------------
 
+def clock_average(time, wave, period, start, stop):
+    """Moving average over one clock period on a uniform grid from start to
+    stop. It removes the clocked ripple and passes a ramp unchanged."""
+    per_period = 64
+    if stop - start < 2 * period:
+        raise MeasureError("ramp shorter than two clock periods")
+    grid = np.arange(start, stop, period / per_period)
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise MeasureError("ramp window outside the run")
+    values = np.interp(grid, time, wave)
+    kernel = np.ones(per_period) / per_period
+    return np.convolve(values, kernel, mode="valid")
+
+
 def incremental_gain(output, error, bins):
     """Slope of output against the amplifier's input error, per output bin.
 
@@ -319,9 +333,9 @@ def bench_ota_loop(folder):
         rtime = column(ramp, "time")
         for stage in ("1", "2"):
             lo, hi = params[f"ramp{stage}_start_{mode}"], params[f"ramp{stage}_stop_{mode}"]
-            inside = (rtime >= lo) & (rtime <= hi)
-            output = (column(ramp, f"o{stage}p") - column(ramp, f"o{stage}n"))[inside]
-            error = (column(ramp, f"s{stage}p") - column(ramp, f"s{stage}n"))[inside]
+            period = params[f"clock_{mode}"]
+            output = clock_average(rtime, column(ramp, f"o{stage}p") - column(ramp, f"o{stage}n"), period, lo, hi)
+            error = clock_average(rtime, column(ramp, f"s{stage}p") - column(ramp, f"s{stage}n"), period, lo, hi)
             swing = 2 * params["swing"]
             _, centre = incremental_gain(output, error, np.array([-0.1, 0.1]))
             _, spread = incremental_gain(output, error, np.linspace(-swing, swing, 7))

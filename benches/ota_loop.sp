@@ -36,6 +36,9 @@ ota_loop: integrator loop gain by injection and OTA gain from a ramp
 .param tstop  = {mode==0 ? tset + twin + tclk : t2on + tup2 + tdn2 + tclk}
 .param tmax   = {mode==0 ? 1/(40*f0*k2_10) : tclk/100}
 .param ainj   = 0.2m
+* A braced ternary in front of a B-source expression swallows the
+* expression, so the amplitude is a parameter of its own.
+.param ainj_on = {mode==0 ? ainj : 0}
 
 * ------------------------------------------------------------------------------
 * Tone plan, multiples of f0 that miss the clock and CMFB harmonics
@@ -66,10 +69,10 @@ ota_loop: integrator loop gain by injection and OTA gain from a ramp
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
 * ------------------------------------------------------------------------------
-vdda   vdda_s 0 pwl(0 0 {tramp} {vdd})
-rdda   vdda_s vdda 0.2
-vddd   vddd_s 0 pwl(0 0 {tramp} {vddd})
-rddd   vddd_s vddd 0.2
+* Driven directly: through 0.2 ohm, vdda stopped the solver with a timestep
+* too small.
+vdda   vdda 0 pwl(0 0 {tramp} {vdd})
+vddd   vddd 0 pwl(0 0 {tramp} {vddd})
 vssa   vssa 0 0
 vrefp  vrefp_s 0 pwl(0 0 {tramp} 0.80)
 rrefp  vrefp_s vrefp 10
@@ -100,6 +103,15 @@ vinn   inn_s 0 pwl(0 0 {tramp} {mode==0 ? 0.55 : 0.3} {tset} {mode==0 ? 0.55 : 0
 +             {tset+1n} {mode==0 ? 0.55 : 0.3-dramp} {tset+tup1} {mode==0 ? 0.55 : 0.3-dramp}
 +             {tset+tup1+1n} {mode==0 ? 0.55 : 0.3+dramp})
 rinn   inn_s inn 50
+
+* Pad, ESD and package, about 1 pF on each analog pin. Without it, vrefp
+* behind its 10 ohm source stopped the solver with a timestep too small.
+cpadrp vrefp     0 1p
+cpadrn vrefn     0 1p
+cpadcm vcm       0 1p
+cpadib ibias_pin 0 1p
+cpadip inp       0 1p
+cpadin inn       0 1p
 
 * Alternating decisions for mode 0, held ones for mode 1, chosen by resistance
 vbalt  balt 0 pulse(0 {vddd} {0.75*tclk} 0.3n 0.3n {tclk-0.3n} {2*tclk})
@@ -134,12 +146,13 @@ xint2  o1p o1n o2p o2n s2p s2n g2p g2n bit2 bit2b vrefp vrefn vcm vbn vbnc vbref
 xcmp   o2p o2n ck setb rstb vddd vssa strongarm
 xsr    setb rstb q qb vddd vssa sr_latch
 
-binj1p g1p s1p v = {mode==0 ? ainj : 0}*(sin(2*pi*f0*k1_0*time) + sin(2*pi*f0*k1_1*time) + sin(2*pi*f0*k1_2*time) + sin(2*pi*f0*k1_3*time) + sin(2*pi*f0*k1_4*time) + sin(2*pi*f0*k1_5*time) + sin(2*pi*f0*k1_6*time) + sin(2*pi*f0*k1_7*time) + sin(2*pi*f0*k1_8*time) + sin(2*pi*f0*k1_9*time) + sin(2*pi*f0*k1_10*time))
-binj1n g1n s1n v = {mode==0 ? -ainj : 0}*(sin(2*pi*f0*k1_0*time) + sin(2*pi*f0*k1_1*time) + sin(2*pi*f0*k1_2*time) + sin(2*pi*f0*k1_3*time) + sin(2*pi*f0*k1_4*time) + sin(2*pi*f0*k1_5*time) + sin(2*pi*f0*k1_6*time) + sin(2*pi*f0*k1_7*time) + sin(2*pi*f0*k1_8*time) + sin(2*pi*f0*k1_9*time) + sin(2*pi*f0*k1_10*time))
-binj2p g2p s2p v = {mode==0 ? ainj : 0}*(sin(2*pi*f0*k2_0*time) + sin(2*pi*f0*k2_1*time) + sin(2*pi*f0*k2_2*time) + sin(2*pi*f0*k2_3*time) + sin(2*pi*f0*k2_4*time) + sin(2*pi*f0*k2_5*time) + sin(2*pi*f0*k2_6*time) + sin(2*pi*f0*k2_7*time) + sin(2*pi*f0*k2_8*time) + sin(2*pi*f0*k2_9*time) + sin(2*pi*f0*k2_10*time))
-binj2n g2n s2n v = {mode==0 ? -ainj : 0}*(sin(2*pi*f0*k2_0*time) + sin(2*pi*f0*k2_1*time) + sin(2*pi*f0*k2_2*time) + sin(2*pi*f0*k2_3*time) + sin(2*pi*f0*k2_4*time) + sin(2*pi*f0*k2_5*time) + sin(2*pi*f0*k2_6*time) + sin(2*pi*f0*k2_7*time) + sin(2*pi*f0*k2_8*time) + sin(2*pi*f0*k2_9*time) + sin(2*pi*f0*k2_10*time))
+binj1p g1p s1p v = ainj_on*(sin(2*pi*f0*k1_0*time) + sin(2*pi*f0*k1_1*time) + sin(2*pi*f0*k1_2*time) + sin(2*pi*f0*k1_3*time) + sin(2*pi*f0*k1_4*time) + sin(2*pi*f0*k1_5*time) + sin(2*pi*f0*k1_6*time) + sin(2*pi*f0*k1_7*time) + sin(2*pi*f0*k1_8*time) + sin(2*pi*f0*k1_9*time) + sin(2*pi*f0*k1_10*time))
+binj1n g1n s1n v = -ainj_on*(sin(2*pi*f0*k1_0*time) + sin(2*pi*f0*k1_1*time) + sin(2*pi*f0*k1_2*time) + sin(2*pi*f0*k1_3*time) + sin(2*pi*f0*k1_4*time) + sin(2*pi*f0*k1_5*time) + sin(2*pi*f0*k1_6*time) + sin(2*pi*f0*k1_7*time) + sin(2*pi*f0*k1_8*time) + sin(2*pi*f0*k1_9*time) + sin(2*pi*f0*k1_10*time))
+binj2p g2p s2p v = ainj_on*(sin(2*pi*f0*k2_0*time) + sin(2*pi*f0*k2_1*time) + sin(2*pi*f0*k2_2*time) + sin(2*pi*f0*k2_3*time) + sin(2*pi*f0*k2_4*time) + sin(2*pi*f0*k2_5*time) + sin(2*pi*f0*k2_6*time) + sin(2*pi*f0*k2_7*time) + sin(2*pi*f0*k2_8*time) + sin(2*pi*f0*k2_9*time) + sin(2*pi*f0*k2_10*time))
+binj2n g2n s2n v = -ainj_on*(sin(2*pi*f0*k2_0*time) + sin(2*pi*f0*k2_1*time) + sin(2*pi*f0*k2_2*time) + sin(2*pi*f0*k2_3*time) + sin(2*pi*f0*k2_4*time) + sin(2*pi*f0*k2_5*time) + sin(2*pi*f0*k2_6*time) + sin(2*pi*f0*k2_7*time) + sin(2*pi*f0*k2_8*time) + sin(2*pi*f0*k2_9*time) + sin(2*pi*f0*k2_10*time))
 
 .csparam tstop = {tstop}
+.csparam tclk  = {tclk}
 .csparam tmax  = {tmax}
 .csparam f0    = {f0}
 .csparam wst   = {tset}
@@ -171,7 +184,7 @@ binj2n g2n s2n v = {mode==0 ? -ainj : 0}*(sin(2*pi*f0*k2_0*time) + sin(2*pi*f0*k
 .csparam k2_9 = {k2_9}
 .csparam k2_10 = {k2_10}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-10 klu
 .save v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n)
 +     v(o1p) v(o1n) v(o2p) v(o2n) v(xint1.cmfb) v(xint2.cmfb)
 
@@ -218,6 +231,7 @@ reset
 tran 0.1n $&tstop 0 $&tmax
 wrdata ramp_fast.dat v(s1p) v(s1n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n)
 echo "ramp1_start_fast $&r1st" >> params.txt
+echo "clock_fast $&tclk" >> params.txt
 echo "ramp1_stop_fast $&r1sp" >> params.txt
 echo "ramp2_start_fast $&r2st" >> params.txt
 echo "ramp2_stop_fast $&r2sp" >> params.txt
@@ -241,6 +255,7 @@ reset
 tran 0.4n $&tstop 0 $&tmax
 wrdata ramp_slow.dat v(s1p) v(s1n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n)
 echo "ramp1_start_slow $&r1st" >> params.txt
+echo "clock_slow $&tclk" >> params.txt
 echo "ramp1_stop_slow $&r1sp" >> params.txt
 echo "ramp2_start_slow $&r2st" >> params.txt
 echo "ramp2_stop_slow $&r2sp" >> params.txt

@@ -16,10 +16,10 @@ startup: supply ramp to settled bias and common mode
 .param tstop  = 14u
 .param tstep  = {tclk/16}
 
-vdda   vdda_s 0 pwl(0 0 {tramp} {vdd})
-rdda   vdda_s vdda 0.2
-vddd   vddd_s 0 pwl(0 0 {tramp} {vddd})
-rddd   vddd_s vddd 0.2
+* Driven directly: through 0.2 ohm, vdda stopped the solver with a timestep
+* too small.
+vdda   vdda 0 pwl(0 0 {tramp} {vdd})
+vddd   vddd 0 pwl(0 0 {tramp} {vddd})
 vssa   vssa 0 0
 vssd   vssd 0 0
 vrefp  vrefp_s 0 pwl(0 0 {tramp} 0.80)
@@ -34,6 +34,15 @@ vinp   inp_s 0 pwl(0 0 {tramp} 0.675)
 rinp   inp_s inp 50
 vinn   inn_s 0 pwl(0 0 {tramp} 0.425)
 rinn   inn_s inn 50
+
+* Pad, ESD and package, about 1 pF on each analog pin. Without it, vrefp
+* behind its 10 ohm source stopped the solver with a timestep too small.
+cpadrp vrefp     0 1p
+cpadrn vrefn     0 1p
+cpadcm vcm       0 1p
+cpadib ibias_pin 0 1p
+cpadip inp       0 1p
+cpadin inn       0 1p
 vclk   clk_s 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk-1n} {tclk})
 rclk   clk_s clk 50
 vrange range_s 0 pwl(0 0 {tramp} {range*vddd})
@@ -46,7 +55,7 @@ xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm ibias_pin clk range rst_n bs 
 .csparam tstop = {tstop}
 .csparam tstep = {tstep}
 
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3 abstol=1e-10 klu
 .save v(clk) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vbn)
 
 .control

@@ -5,18 +5,57 @@
 1 Findings
 ==========
 
-The table lists each finding of the plan's design review and of the second review, with its coverage. None has been run yet.
+The table lists each finding of the plan's design review (numbered as there) and each case of the second review (R2), with the run or test that covers it. Runs named here are schematic runs at tt through ``signoff sim``, unless a corner is given. A finding is marked done only where its run has been made in full.
 
-=====  ==========================================  ========  =============================================  ======
-No.    Failing case                                Severity  Fix and test or run                            Status
-=====  ==========================================  ========  =============================================  ======
-1      SNDR falls with the RC spread               high      model sweep over rho, rows listed in pending   open
-2      integrators overload at rho 0.61            high      a1 0.2, stage 2 scaled by 6; ota_loop swing    open
-3      excess delay leaves out OTA and rsil        high      k0 set for every delay; ota_loop prints UGBW    open
-4      SC CMFB has no DC operating point           high      transient injection in ota_loop; loop CM gate  open
-5      switch resistance breaks accuracy           medium    Ron row on dac_switch bench                    open
-6      range output unknown during reset           medium    range_slow combinational in dsm_ctrl          open
-7      CI time does not close                      high      loop runs timed with rusage                    open
-R2.1   series input switch distorts the input      high      switch removed from integrator1               open
-R2.2   PM shown on one integrator only             high      ota_loop measures both stages, both ranges     open
-=====  ==========================================  ========  =============================================  ======
+=====  =============================================  ========  ====================================================  ======
+No.    Failing case                                   Severity  Fix, and the test or run that covers it               Status
+=====  =============================================  ========  ====================================================  ======
+1      SNDR falls with the RC spread                  high      no fix inside the specification; model sweep over     open
+                                                                rho and the rows at typical passives, 125 C and
+                                                                both passive crossings are listed in pending
+2      integrators overload at rho 0.61               high      a1 0.2 and stage 2 scaled by 6 in the banks;          open
+                                                                ota_loop prints the gain at +-0.31 V per side,
+                                                                the ss, 1.08 V figure and the crossing run are
+                                                                not made yet
+3      excess delay leaves out OTA and rsil           high      ota_loop prints the unity-gain bandwidth; the        open
+                                                                model that takes it is not built yet
+4      SC CMFB has no DC operating point              high      ota_loop injects in transient after the common       done
+                                                                mode settles and prints the CMFB node; the loop
+                                                                benches hold RST_N past 10 us, start at bs_valid
+                                                                and fail beyond 10 mV; loop_fast pre-roll of 4
+                                                                and 40 cycles (section 2)
+5      switch resistance breaks accuracy              medium    dac_switch row of at most 100 ohm; the input          open
+                                                                switch is removed (R2.1); the agreement bench
+                                                                and model test are not built yet
+6      range output unknown during reset              medium    range_slow is a buffer of RANGE in dsm_ctrl; the     open
+                                                                Icarus reset test is not built yet
+7      CI time does not close                         high      loop runs timed with ngspice statistics (section 3);  open
+                                                                the 6-minute target is missed
+R2.1   series input switch distorts the input         high      the always-on input switch is removed, so Rin         done
+                                                                meets the summing node directly; the 0.5 Ron/Rin
+                                                                shift it would have matched is under 0.00125
+R2.2   phase margin shown on one integrator only      high      ota_loop opens both integrators, integrator2 with     done
+                                                                DAC2 and C0, in both ranges; the rows take the
+                                                                lowest margin and the lowest gain
+=====  =============================================  ========  ====================================================  ======
+
+2 Pre-roll of the loop window
+=============================
+
+The loop window starts at bs_valid plus a pre-roll. One loop_fast run at tt (schematic) was made with 40 cycles of pre-roll and 296 cycles after bs_valid, and its bitstream was read with a pre-roll of 4 and of 40 cycles from the same waveform. A run with a pre-roll of 4 is the same simulation cut shorter, so no second run was made.
+
+The table gives the two readings.
+
+========  =========  =========
+Pre-roll  Bit mean   avg_error
+========  =========  =========
+4         0.500000   0.000000
+40        0.492188   0.007812
+========  =========  =========
+
+The two differ by one step of the 256-cycle window (2/256), which is a shift of the window across the loop's limit cycle, and both lie well inside the 0.02 row.
+
+3 Simulation time of the loop runs
+==================================
+
+PLACEHOLDER

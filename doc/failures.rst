@@ -21,3 +21,13 @@ The first loop_fast run at tt (schematic) did not finish in 30 minutes, and ota_
 ----------------------------------------------------------------
 
 A loop_fast deck run with trapezoidal integration to save time stopped with "timestep too small" on node vdda at 5.1 us, where the supply ramp ends. Gear integration is kept in every deck.
+
+1.4 CMFB reference pumped by the sampling capacitors
+----------------------------------------------------
+
+cmfb_step at tt (schematic) gave 26 to 28 cycles in the fast range with 0.22 pF sampling capacitors, and 46 cycles once they were raised to 0.6 pF, against a limit of 20. A run that saved the bias nodes showed that the step itself was barely visible. VBREF, fed from VBN through 120 kOhm, had been pumped to 0.63 V by the sampling capacitors during the supply ramp and reset, and recovered with a time constant near 1 us. The SC CMFB holds each output common mode at VCM plus the CMFB node minus VBREF, so the outputs followed VBREF down. The eight sampling capacitors of the two integrators load VBREF like 16 kOhm at 12.8 MHz, far below the isolating resistor. VBREF is now the diode of its own stage-two sink unit (MREF), fed by a cascoded copy of the bias current through a PMOS mirror, so it is a few kOhm and recovers within a few cycles.
+
+1.5 Loop benches stop with "timestep too small" at a relative tolerance of 1e-3
+--------------------------------------------------------------------------------
+
+To shorten the loop runs, loop_fast and loop_slow were tried at tt with a relative tolerance of 1e-3. Runs stopped at 5.2 us to 18.7 us with "timestep too small" on vdda, vrefp or ibias_pin, nodes held by a source through 0.2 Ohm to 10 MOhm. Board decoupling on the supplies or the references only moved the failure to another node. With the supplies driven directly and the absolute current tolerance raised from 1 pA to 100 pA, loop_fast ran to the end in 1276 s of CPU.

@@ -153,6 +153,32 @@ def test_incremental_gain_known_answer():
     assert min(gains) == pytest.approx(1000, rel=0.02)
 
 
+def test_clock_average_removes_ripple():
+    # 60 dB of gain on a 16-cycle ramp, with 0.5 mV of clocked ripple on the
+    # error: raw samples read far from 1000, the clock average within 2%
+    period = 78.125e-9
+    time = np.arange(0, 18 * period, period / 200)
+    output = 0.6 - 1.2 * time / (16 * period)
+    phase = 2 * np.pi * time / period
+    error = -output / 1000.0 + 0.5e-3 * np.sin(phase) + 0.3e-3 * np.sin(2 * phase + 1.0)
+    start, stop = period, 17 * period
+    inside = (time >= start) & (time <= stop)
+    _, raw = measure.incremental_gain(output[inside], error[inside], np.array([-0.1, 0.1]))
+    assert abs(raw[0] - 1000) > 100
+    smooth_output = measure.clock_average(time, output, period, start, stop)
+    smooth_error = measure.clock_average(time, error, period, start, stop)
+    _, gain = measure.incremental_gain(smooth_output, smooth_error, np.array([-0.1, 0.1]))
+    assert gain[0] == pytest.approx(1000, rel=0.02)
+
+
+def test_clock_average_needs_the_window():
+    time = np.linspace(0, 1e-6, 1000)
+    with pytest.raises(MeasureError):
+        measure.clock_average(time, time, 1e-7, 0.5e-6, 0.6e-6)
+    with pytest.raises(MeasureError):
+        measure.clock_average(time, time, 1e-7, 0.5e-6, 1.5e-6)
+
+
 def test_incremental_gain_rejects_empty_bin():
     output = np.linspace(-0.1, 0.1, 100)
     with pytest.raises(MeasureError):
@@ -249,3 +275,60 @@ def test_bench_loop_common_mode_gate(tmp_path):
     bits = [0] * 6 + [1, 1, 1, 0] * 4 + [0] * 6
     write_loop_case(str(tmp_path), bits, 5, cm_offset=0.02)
     assert measure.main(["loop", "--folder", str(tmp_path)]) == 1
+
+
+def write_step_case(folder, mode, step_cycle, hold, alternate=1.5e-3):
+    """Common-mode step case: integrator n stays 50 mV off for hold[n] cycles
+    after the first edge past the step, and every cycle alternates by
+    +-alternate, as the DACs make it do."""
+    period = 78.125e-9 if mode == "fast" else 312.5e-9
+    step = period / 50
+    time = np.arange(0, (step_cycle + 40) * period, step)
+    cycle = np.floor(time / period - 0.5).astype(int)
+    clk = np.where((time / period) % 1.0 >= 0.5, 1.2, 0.0)
+    step_time = (step_cycle + 0.8) * period
+    first = step_cycle + 1
+    columns = {"time": time, "v(clk)": clk}
+    for stage, cycles in zip("12", hold):
+        off = np.where((time >= step_time) & (cycle < first + cycles), 0.05, 0.0)
+        common = 0.55 + off + alternate * (-1.0) ** cycle
+        columns[f"v(o{stage}p)"] = common + 0.1
+        columns[f"v(o{stage}n)"] = common - 0.1
+    with open(os.path.join(folder, f"step_{mode}.dat"), "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return step_time
+
+
+def run_step_case(folder, fast, slow, capsys):
+    with open(os.path.join(folder, "params.txt"), "w") as handle:
+        handle.write("tolerance 1e-3\n")
+        handle.write(f"step_fast {write_step_case(folder, 'fast', 10, fast):.9e}\n")
+        handle.write(f"step_slow {write_step_case(folder, 'slow', 10, slow):.9e}\n")
+    assert measure.main(["cmfb_step", "--folder", folder]) == 0
+    out = capsys.readouterr().out
+    return {key: float(value) for key, value in
+            (line.split(" = ") for line in out.strip().splitlines())}
+
+
+def test_cmfb_step_known_answer(tmp_path, capsys):
+    # the alternation is larger than the tolerance, so only pair averages settle
+    figures = run_step_case(str(tmp_path), (10, 6), (4, 14), capsys)
+    assert figures["settle_int1_fast_cycles"] == 10
+    assert figures["settle_int2_fast_cycles"] == 6
+    assert figures["settle_int2_slow_cycles"] == 14
+    assert figures["settle_cycles"] == 14
+
+
+def test_cmfb_step_worst_in_both_orders(tmp_path, capsys):
+    figures = run_step_case(str(tmp_path), (4, 16), (8, 2), capsys)
+    assert figures["settle_cycles"] == 16
+    figures = run_step_case(str(tmp_path), (8, 2), (4, 16), capsys)
+    assert figures["settle_cycles"] == 16
+
+
+def test_cmfb_step_missing_file_fails(tmp_path):
+    with open(tmp_path / "params.txt", "w") as handle:
+        handle.write("tolerance 1e-3\nstep_fast 1e-6\nstep_slow 1e-6\n")
+    assert measure.main(["cmfb_step", "--folder", str(tmp_path)]) == 1

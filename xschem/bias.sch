@@ -255,17 +255,90 @@ C {lab_pin.sym} 860 750 0 1 {name=l75 lab=IBIAS}
 C {lab_pin.sym} 820 720 0 0 {name=l76 lab=RANGEB}
 C {lab_pin.sym} 860 690 0 1 {name=l77 lab=sw3}
 C {lab_pin.sym} 860 720 0 1 {name=l78 lab=VDDA}
-C {sg13g2_pr/rhigh.sym} 1160 720 0 0 {name=RREF
-w=0.5u
-l=40u
-model=rhigh
-body=VSSA
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 720 0 0 {name=MB4
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
 spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 1160 690 0 1 {name=l80 lab=VBN}
-C {lab_pin.sym} 1160 750 0 1 {name=l81 lab=VBREF}
-T {120k, isolates VBN from CMFB kicks} 1200 760 0 0 0.2 0.2 {}
+as=1.16p
+ad=1.16p
+ps=8.58u
+pd=8.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 690 0 1 {name=lr200 lab=src4}
+C {lab_pin.sym} 1140 720 0 0 {name=lr201 lab=VBN}
+C {lab_pin.sym} 1180 750 0 1 {name=lr202 lab=VSSA}
+C {lab_pin.sym} 1180 720 0 1 {name=lr203 lab=VSSA}
+T {copy of MB0 for the VBREF replica} 1200 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 980 0 0 {name=MC4
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.16p
+ad=1.16p
+ps=8.58u
+pd=8.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 950 0 1 {name=lr204 lab=pd4}
+C {lab_pin.sym} 180 980 0 0 {name=lr205 lab=VBNC}
+C {lab_pin.sym} 220 1010 0 1 {name=lr206 lab=src4}
+C {lab_pin.sym} 220 980 0 1 {name=lr207 lab=VSSA}
+T {copy of MC0} 240 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 980 0 0 {name=MP0
+l=1u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=2.32p
+ad=2.32p
+ps=16.58u
+pd=16.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 1010 0 1 {name=lr208 lab=pd4}
+C {lab_pin.sym} 500 980 0 0 {name=lr209 lab=pd4}
+C {lab_pin.sym} 540 950 0 1 {name=lr210 lab=VDDA}
+C {lab_pin.sym} 540 980 0 1 {name=lr211 lab=VDDA}
+T {PMOS mirror, L=1u to match} 560 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 980 0 0 {name=MP1
+l=1u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=2.32p
+ad=2.32p
+ps=16.58u
+pd=16.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 1010 0 1 {name=lr212 lab=VBREF}
+C {lab_pin.sym} 820 980 0 0 {name=lr213 lab=pd4}
+C {lab_pin.sym} 860 950 0 1 {name=lr214 lab=VDDA}
+C {lab_pin.sym} 860 980 0 1 {name=lr215 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 980 0 0 {name=MREF
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.16p
+ad=1.16p
+ps=8.58u
+pd=8.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 950 0 1 {name=lr216 lab=VBREF}
+C {lab_pin.sym} 1140 980 0 0 {name=lr217 lab=VBREF}
+C {lab_pin.sym} 1180 1010 0 1 {name=lr218 lab=VSSA}
+C {lab_pin.sym} 1180 980 0 1 {name=lr219 lab=VSSA}
+T {one stage-two sink unit as a diode, so VBREF is low-impedance against CMFB charge} 1200 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 720 0 0 {name=MDREF
 l=10u
 w=10u

@@ -43,9 +43,8 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 840 170 0 1 {name=l8 lab=tap}
 C {lab_pin.sym} 840 230 0 1 {name=l9 lab=bap}
-T {0.6 pF sampled cap, against about
-1.8 pF on the CMFB node (sense caps and
-sink gates), so a step settles in 8 cycles} 880 240 0 0 0.2 0.2 {}
+T {0.6 pF sampled cap, a third of
+the CMFB node (sense caps and sink gates)} 880 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 200 0 0 {name=SAP1N
 l=0.13u
 w=1u
