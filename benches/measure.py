@@ -149,18 +149,20 @@ def loop_window(edges, valid_samples, preroll, length):
 # ------------------------------------------------------------------------------
 
 def tone_phasors(time, wave, frequencies, start, stop):
-    """Complex amplitudes of wave at each frequency over [start, stop]."""
+    """Complex amplitudes of wave at each frequency over [start, stop].
+
+    The tones are fitted together with an offset and a straight line, because
+    an integrator's slow drift would otherwise leak into the lowest tones."""
     inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 16:
+    if np.count_nonzero(inside) < 16 + 2 * len(frequencies):
         raise MeasureError("too few points in the analysis window")
-    t = time[inside]
-    v = wave[inside] - np.mean(wave[inside])
-    dt = np.gradient(t)
-    span = t[-1] - t[0]
-    result = []
+    t = time[inside] - start
+    columns = [np.ones_like(t), t / (stop - start)]
     for frequency in frequencies:
-        result.append(2.0 * np.sum(v * np.exp(-2j * np.pi * frequency * t) * dt) / span)
-    return np.array(result)
+        columns += [np.cos(2 * np.pi * frequency * t), np.sin(2 * np.pi * frequency * t)]
+    fit = np.linalg.lstsq(np.column_stack(columns), wave[inside], rcond=None)[0]
+    shift = np.exp(-2j * np.pi * np.asarray(frequencies) * start)
+    return (fit[2::2] - 1j * fit[3::2]) * shift
 
 
 def loop_gain(time, forward, ret, frequencies, start, stop):

@@ -18,10 +18,11 @@ ota_loop: integrator loop gain by injection and OTA gain from a ramp
 .param range  = 0
 .param mode   = 0
 .param tclk   = {1/fclk}
-.param f0     = {fclk/32}
+.param f0     = {fclk/64}
 .param tramp  = 1u
 .param tset   = {ceil(2.5u/tclk + 24*range)*tclk}
-.param twin   = {32*tclk}
+.param twin   = {64*tclk}
+.param tpre   = {mode==0 ? 16*tclk : 0}
 .param swing  = 0.31
 .param cfb1   = {9.75p*(1+3*range)}
 .param cfb2   = {11.7p*(1+3*range)}
@@ -33,38 +34,34 @@ ota_loop: integrator loop gain by injection and OTA gain from a ramp
 .param t2on   = {mode==0 ? tset : t1end + 5*tclk}
 .param tup2   = {1.07*swing*cfb2/6.25u}
 .param tdn2   = {2*tup2}
-.param tstop  = {mode==0 ? tset + twin + tclk : t2on + tup2 + tdn2 + tclk}
-.param tmax   = {mode==0 ? 1/(40*f0*k2_10) : tclk/100}
-.param ainj   = 0.2m
+.param tstop  = {mode==0 ? tset + tpre + twin + tclk : t2on + tup2 + tdn2 + tclk}
+.param tmax   = {mode==0 ? 1/(25*f0*k1_7) : tclk/100}
+.param ainj   = 1m
 * A braced ternary in front of a B-source expression swallows the
 * expression, so the amplitude is a parameter of its own.
 .param ainj_on = {mode==0 ? ainj : 0}
 
 * ------------------------------------------------------------------------------
-* Tone plan, multiples of f0 that miss the clock and CMFB harmonics
+* Tone plan
 * ------------------------------------------------------------------------------
-.param k1_0  = 11
-.param k1_1  = 19
-.param k1_2  = 27
-.param k1_3  = 37
-.param k1_4  = 51
-.param k1_5  = 69
-.param k1_6  = 91
-.param k1_7  = 121
-.param k1_8  = 161
-.param k1_9  = 213
-.param k1_10 = 283
-.param k2_0  = 13
-.param k2_1  = 21
-.param k2_2  = 29
-.param k2_3  = 39
-.param k2_4  = 53
-.param k2_5  = 71
-.param k2_6  = 93
-.param k2_7  = 123
-.param k2_8  = 163
-.param k2_9  = 215
-.param k2_10 = 285
+* Multiples of f0 = fclk/64. No two tones are a multiple of fclk/2 apart or
+* mirror each other about one, so the clocked circuit cannot fold a tone onto
+* another, and none falls on a clock or DAC line.
+.param k1_0 = 30
+.param k1_1 = 46
+.param k1_2 = 70
+.param k1_3 = 105
+.param k1_4 = 161
+.param k1_5 = 243
+.param k1_6 = 369
+.param k1_7 = 566
+.param k2_0 = 37
+.param k2_1 = 56
+.param k2_2 = 85
+.param k2_3 = 131
+.param k2_4 = 196
+.param k2_5 = 300
+.param k2_6 = 455
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -146,17 +143,17 @@ xint2  o1p o1n o2p o2n s2p s2n g2p g2n bit2 bit2b vrefp vrefn vcm vbn vbnc vbref
 xcmp   o2p o2n ck setb rstb vddd vssa strongarm
 xsr    setb rstb q qb vddd vssa sr_latch
 
-binj1p g1p s1p v = ainj_on*(sin(2*pi*f0*k1_0*time) + sin(2*pi*f0*k1_1*time) + sin(2*pi*f0*k1_2*time) + sin(2*pi*f0*k1_3*time) + sin(2*pi*f0*k1_4*time) + sin(2*pi*f0*k1_5*time) + sin(2*pi*f0*k1_6*time) + sin(2*pi*f0*k1_7*time) + sin(2*pi*f0*k1_8*time) + sin(2*pi*f0*k1_9*time) + sin(2*pi*f0*k1_10*time))
-binj1n g1n s1n v = -ainj_on*(sin(2*pi*f0*k1_0*time) + sin(2*pi*f0*k1_1*time) + sin(2*pi*f0*k1_2*time) + sin(2*pi*f0*k1_3*time) + sin(2*pi*f0*k1_4*time) + sin(2*pi*f0*k1_5*time) + sin(2*pi*f0*k1_6*time) + sin(2*pi*f0*k1_7*time) + sin(2*pi*f0*k1_8*time) + sin(2*pi*f0*k1_9*time) + sin(2*pi*f0*k1_10*time))
-binj2p g2p s2p v = ainj_on*(sin(2*pi*f0*k2_0*time) + sin(2*pi*f0*k2_1*time) + sin(2*pi*f0*k2_2*time) + sin(2*pi*f0*k2_3*time) + sin(2*pi*f0*k2_4*time) + sin(2*pi*f0*k2_5*time) + sin(2*pi*f0*k2_6*time) + sin(2*pi*f0*k2_7*time) + sin(2*pi*f0*k2_8*time) + sin(2*pi*f0*k2_9*time) + sin(2*pi*f0*k2_10*time))
-binj2n g2n s2n v = -ainj_on*(sin(2*pi*f0*k2_0*time) + sin(2*pi*f0*k2_1*time) + sin(2*pi*f0*k2_2*time) + sin(2*pi*f0*k2_3*time) + sin(2*pi*f0*k2_4*time) + sin(2*pi*f0*k2_5*time) + sin(2*pi*f0*k2_6*time) + sin(2*pi*f0*k2_7*time) + sin(2*pi*f0*k2_8*time) + sin(2*pi*f0*k2_9*time) + sin(2*pi*f0*k2_10*time))
+binj1p g1p s1p v = ainj_on*(sin(2*pi*f0*k1_0*time) + sin(2*pi*f0*k1_1*time) + sin(2*pi*f0*k1_2*time) + sin(2*pi*f0*k1_3*time) + sin(2*pi*f0*k1_4*time) + sin(2*pi*f0*k1_5*time) + sin(2*pi*f0*k1_6*time) + sin(2*pi*f0*k1_7*time))
+binj1n g1n s1n v = -ainj_on*(sin(2*pi*f0*k1_0*time) + sin(2*pi*f0*k1_1*time) + sin(2*pi*f0*k1_2*time) + sin(2*pi*f0*k1_3*time) + sin(2*pi*f0*k1_4*time) + sin(2*pi*f0*k1_5*time) + sin(2*pi*f0*k1_6*time) + sin(2*pi*f0*k1_7*time))
+binj2p g2p s2p v = ainj_on*(sin(2*pi*f0*k2_0*time) + sin(2*pi*f0*k2_1*time) + sin(2*pi*f0*k2_2*time) + sin(2*pi*f0*k2_3*time) + sin(2*pi*f0*k2_4*time) + sin(2*pi*f0*k2_5*time) + sin(2*pi*f0*k2_6*time))
+binj2n g2n s2n v = -ainj_on*(sin(2*pi*f0*k2_0*time) + sin(2*pi*f0*k2_1*time) + sin(2*pi*f0*k2_2*time) + sin(2*pi*f0*k2_3*time) + sin(2*pi*f0*k2_4*time) + sin(2*pi*f0*k2_5*time) + sin(2*pi*f0*k2_6*time))
 
 .csparam tstop = {tstop}
 .csparam tclk  = {tclk}
 .csparam tmax  = {tmax}
 .csparam f0    = {f0}
-.csparam wst   = {tset}
-.csparam wsp   = {tset+twin}
+.csparam wst   = {tset+tpre}
+.csparam wsp   = {tset+tpre+twin}
 .csparam r1st  = {tset+tup1}
 .csparam r1sp  = {tset+tup1+tdn1}
 .csparam r2st  = {t2on+tup2}
@@ -169,9 +166,6 @@ binj2n g2n s2n v = -ainj_on*(sin(2*pi*f0*k2_0*time) + sin(2*pi*f0*k2_1*time) + s
 .csparam k1_5 = {k1_5}
 .csparam k1_6 = {k1_6}
 .csparam k1_7 = {k1_7}
-.csparam k1_8 = {k1_8}
-.csparam k1_9 = {k1_9}
-.csparam k1_10 = {k1_10}
 .csparam k2_0 = {k2_0}
 .csparam k2_1 = {k2_1}
 .csparam k2_2 = {k2_2}
@@ -179,10 +173,6 @@ binj2n g2n s2n v = -ainj_on*(sin(2*pi*f0*k2_0*time) + sin(2*pi*f0*k2_1*time) + s
 .csparam k2_4 = {k2_4}
 .csparam k2_5 = {k2_5}
 .csparam k2_6 = {k2_6}
-.csparam k2_7 = {k2_7}
-.csparam k2_8 = {k2_8}
-.csparam k2_9 = {k2_9}
-.csparam k2_10 = {k2_10}
 
 .options method=gear reltol=1e-4 abstol=1e-10 klu
 .save v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n)
@@ -202,9 +192,6 @@ echo "tone1_4 $&k1_4" >> params.txt
 echo "tone1_5 $&k1_5" >> params.txt
 echo "tone1_6 $&k1_6" >> params.txt
 echo "tone1_7 $&k1_7" >> params.txt
-echo "tone1_8 $&k1_8" >> params.txt
-echo "tone1_9 $&k1_9" >> params.txt
-echo "tone1_10 $&k1_10" >> params.txt
 echo "tone2_0 $&k2_0" >> params.txt
 echo "tone2_1 $&k2_1" >> params.txt
 echo "tone2_2 $&k2_2" >> params.txt
@@ -212,10 +199,6 @@ echo "tone2_3 $&k2_3" >> params.txt
 echo "tone2_4 $&k2_4" >> params.txt
 echo "tone2_5 $&k2_5" >> params.txt
 echo "tone2_6 $&k2_6" >> params.txt
-echo "tone2_7 $&k2_7" >> params.txt
-echo "tone2_8 $&k2_8" >> params.txt
-echo "tone2_9 $&k2_9" >> params.txt
-echo "tone2_10 $&k2_10" >> params.txt
 
 * fast range, tones then ramps
 tran 0.1n $&tstop 0 $&tmax

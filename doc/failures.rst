@@ -31,3 +31,8 @@ cmfb_step at tt (schematic) gave 26 to 28 cycles in the fast range with 0.22 pF 
 --------------------------------------------------------------------------------
 
 To shorten the loop runs, loop_fast and loop_slow were tried at tt with a relative tolerance of 1e-3. Runs stopped at 5.2 us to 18.7 us with "timestep too small" on vdda, vrefp or ibias_pin, nodes held by a source through 0.2 Ohm to 10 MOhm. Board decoupling on the supplies or the references only moved the failure to another node. With the supplies driven directly and the absolute current tolerance raised from 1 pA to 100 pA, loop_fast ran to the end in 1276 s of CPU.
+
+1.6 ota_loop tones carried no signal
+------------------------------------
+
+The first ota_loop runs returned a loop gain of exactly one at 180 degrees, so the phase margins read 0 deg for any amplifier. Each injection source was written as a braced ternary times the tone sum, and ngspice read the braced ternary as the whole expression, so the source held a constant 0.2 mV. The amplitude is now a parameter of its own. The same runs read the DC gain from a ramp with about 460 uV rms of clocked ripple on the summing nodes, which buried the error that 60 dB leaves. Both ramp signals are now averaged over one clock period before the slope is fitted.

@@ -137,6 +137,11 @@ def test_loop_gain_from_injection():
     swapped = measure.loop_gain(time, ret, forward, tones, time[0], time[-1])
     assert not np.allclose(swapped, truth, rtol=0.1)
 
+    # an integrator drift of 5 mV across the window, shared by both sides
+    drift = 5e-3 * time * f0
+    drifting = measure.loop_gain(time, forward + drift, ret + drift, tones, time[0], time[-1])
+    assert np.allclose(drifting, truth, rtol=1e-3)
+
 
 # ------------------------------------------------------------------------------
 # Gain from a ramp

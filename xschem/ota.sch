@@ -47,11 +47,11 @@ ad=6.96p
 ps=62.9u
 pd=50.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 170 0 1 {name=l7 lab=c1n}
+C {lab_pin.sym} 540 170 0 1 {name=l7 lab=out1n}
 C {lab_pin.sym} 500 200 0 0 {name=l8 lab=INP}
 C {lab_pin.sym} 540 230 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 540 200 0 1 {name=l10 lab=VSSA}
-T {gm sets GBW with CC, cascoded for ro} 560 240 0 0 0.2 0.2 {}
+T {long L, NMOS ro is poor} 560 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=M2
 l=1.5u
 w=48u
@@ -64,38 +64,38 @@ ad=6.96p
 ps=62.9u
 pd=50.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 170 0 1 {name=l13 lab=c1p}
+C {lab_pin.sym} 860 170 0 1 {name=l13 lab=out1p}
 C {lab_pin.sym} 820 200 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 860 230 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 860 200 0 1 {name=l16 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 200 0 0 {name=M3
-l=2u
-w=48u
+l=1u
+w=24u
 ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=8.7p
-ad=6.96p
-ps=62.9u
-pd=50.32u
+as=4.35p
+ad=3.48p
+ps=32.9u
+pd=26.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1180 230 0 1 {name=l18 lab=out1n}
 C {lab_pin.sym} 1140 200 0 0 {name=l19 lab=cm1}
 C {lab_pin.sym} 1180 170 0 1 {name=l20 lab=VDDA}
 C {lab_pin.sym} 1180 200 0 1 {name=l21 lab=VDDA}
-T {stage-1 load, L=2u halves gds, W/L kept} 1200 240 0 0 0.2 0.2 {}
+T {stage-1 load, L=1u for ro} 1200 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 200 0 0 {name=M4
-l=2u
-w=48u
+l=1u
+w=24u
 ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=8.7p
-ad=6.96p
-ps=62.9u
-pd=50.32u
+as=4.35p
+ad=3.48p
+ps=32.9u
+pd=26.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1500 230 0 1 {name=l24 lab=out1p}
 C {lab_pin.sym} 1460 200 0 0 {name=l25 lab=cm1}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 1500 170 0 1 {name=l26 lab=VDDA}
 C {lab_pin.sym} 1500 200 0 1 {name=l27 lab=VDDA}
 C {sg13g2_pr/rhigh.sym} 1800 200 0 0 {name=RCM1
 w=0.5u
-l=1200u
+l=300u
 model=rhigh
 body=VSSA
 spiceprefix=X
@@ -111,10 +111,10 @@ b=0
 m=1}
 C {lab_pin.sym} 1800 170 0 1 {name=l29 lab=out1n}
 C {lab_pin.sym} 1800 230 0 1 {name=l30 lab=cm1}
-T {about 3.6 Mohm, CM sense below gds3} 1840 240 0 0 0.2 0.2 {}
+T {about 0.9 Mohm, CM sense for stage 1} 1840 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 460 0 0 {name=RCM2
 w=0.5u
-l=1200u
+l=300u
 model=rhigh
 body=VSSA
 spiceprefix=X
@@ -329,87 +329,3 @@ C {lab_pin.sym} 1140 980 0 0 {name=l101 lab=VBNC}
 C {lab_pin.sym} 1180 1010 0 1 {name=l102 lab=VSSA}
 C {lab_pin.sym} 1180 980 0 1 {name=l103 lab=VSSA}
 T {VBNC unused in this OTA, decoupled} 1200 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1240 0 0 {name=M1C
-l=1u
-w=48u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=8.7p
-ad=6.96p
-ps=62.9u
-pd=50.32u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 1210 0 1 {name=l110 lab=out1n}
-C {lab_pin.sym} 180 1240 0 0 {name=l111 lab=casc}
-C {lab_pin.sym} 220 1270 0 1 {name=l112 lab=c1n}
-C {lab_pin.sym} 220 1240 0 1 {name=l113 lab=VSSA}
-T {cascode, lifts stage-1 ro about 30x} 240 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1240 0 0 {name=M2C
-l=1u
-w=48u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=8.7p
-ad=6.96p
-ps=62.9u
-pd=50.32u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 1210 0 1 {name=l120 lab=out1p}
-C {lab_pin.sym} 500 1240 0 0 {name=l121 lab=casc}
-C {lab_pin.sym} 540 1270 0 1 {name=l122 lab=c1p}
-C {lab_pin.sym} 540 1240 0 1 {name=l123 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1240 0 0 {name=M9
-l=2u
-w=6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=1.74p
-ad=1.74p
-ps=12.58u
-pd=12.58u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1210 0 1 {name=l130 lab=VDDA}
-C {lab_pin.sym} 820 1240 0 0 {name=l131 lab=cm1}
-C {lab_pin.sym} 860 1270 0 1 {name=l132 lab=casc}
-C {lab_pin.sym} 860 1240 0 1 {name=l133 lab=VDDA}
-T {one M3 finger, 5 uA to the cascode bias} 880 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1240 0 0 {name=MD
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=0.29p
-ad=0.29p
-ps=2.58u
-pd=2.58u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 1210 0 1 {name=l140 lab=casc}
-C {lab_pin.sym} 1140 1240 0 0 {name=l141 lab=casc}
-C {lab_pin.sym} 1180 1270 0 1 {name=l142 lab=tail}
-C {lab_pin.sym} 1180 1240 0 1 {name=l143 lab=VSSA}
-T {dense diode on tail keeps M1 VDS near 0.17 V in both ranges} 1200 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1480 1240 0 0 {name=CCM1
-model=cap_cmim
-w=14u
-l=14u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1480 1210 0 1 {name=l150 lab=out1n}
-C {lab_pin.sym} 1480 1270 0 1 {name=l151 lab=cm1}
-T {0.29 pF across RCM, damps the stage-1 CM loop} 1520 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1240 0 0 {name=CCM2
-model=cap_cmim
-w=14u
-l=14u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1800 1210 0 1 {name=l160 lab=out1p}
-C {lab_pin.sym} 1800 1270 0 1 {name=l161 lab=cm1}

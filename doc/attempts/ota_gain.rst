@@ -39,3 +39,5 @@ integrator2    66 deg, 38 MHz    63 deg, 14 MHz
 At ss, 1.08 V and -40 C the same gain deck gave 69.1 dB at mid-scale and 67.2 dB at -0.31 V per output side for integrator1 in the fast range. The +0.31 V point did not reach an operating point in that deck.
 
 The row is met in the scratch schematic decks. It is not yet shown by the ota_loop bench, whose ramp readout cannot resolve 60 dB and whose tone runs carry no tones.
+
+The cascoded amplifier was then run in the whole set of benches and taken out again. Its stage-one common-mode loop now closes through 3.6 Mohm sense resistors, and it settled far more slowly than before. cmfb_step (schematic) gave 56 cycles at tt, 88 cycles at ss_cold and 60 cycles at ff_hot in the fast range, against a limit of 20, where the amplifier of attempt one gives 0 cycles at tt. The startup bench at ss_cold did not settle the common mode of integrator1 by the end of its run. The amplifier of attempt one is kept, and the row stays unmet. A third attempt must keep a fast stage-one common-mode loop, for instance with a low-impedance sense such as a replica or a differential-difference stage in place of the resistors.

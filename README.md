@@ -1,6 +1,6 @@
 # hoprate-modulator
 
-Second-order continuous-time delta-sigma modulator, hard IP on IHP SG13G2, for phase-current sensing in a motor drive. It converts a 1 V peak-to-peak differential input at 12.8 MHz (50 kHz band) or, with RANGE high, at 3.2 MHz (12.5 kHz band). A one-bit NRZ DAC delayed by half a clock feeds two active-RC integrators, and a capacitor C0 from the second DAC node into the second integrator restores the full second-order noise transfer function.
+Second-order continuous-time delta-sigma modulator, hard IP on IHP SG13G2, for phase-current sensing in an automotive motor drive. It converts a 1 V peak-to-peak differential input at 12.8 MHz (50 kHz band, 76 dB SNDR targeted) or, with RANGE high, at 3.2 MHz (12.5 kHz band). Two fully differential active-RC integrators form a cascade of integrators with distributed feedback. A StrongARM comparator with an SR latch samples the second integrator on the rising edge of CLK, and a retiming latch, transparent while CLK is low, hands the decision to the one-bit NRZ DAC at the falling edge. Every feedback pulse therefore runs from 0.5 Ts to 1.5 Ts, and a capacitor C0 from the second DAC node into the second integrator restores the second-order noise transfer function.
 
 ## 1 Block diagram
 
@@ -12,24 +12,26 @@ The diagram shows one side of the differential path.
  DAC1 --Rd1-+              DAC2 --Rd2--+                      [retime latch, CLK low]<---+
    ^                         ^                                        |
    +-------- complementary DAC switches <-----------------------------+
- IBIAS -> cascode bias (/4 slow)    CLK, RST_N, RANGE -> clock phases, dsm_ctrl -> BS
+ IBIAS -> cascode bias (/4 slow), VBREF    CLK, RST_N, RANGE -> clock phases, dsm_ctrl -> BS
 ```
+
+Each block is one file. The leaf blocks are xschem schematics in xschem/ (bias, ota, cmfb, cap_bank, dac_switch, strongarm, sr_latch, retime_latch, clock_phases). The integrators and the top cell `modulator` are hand-written SPICE in spice/. The control logic is rtl/dsm_ctrl.sv, which Yosys maps to the kit's sg13g2 standard cells. spice/dsm_ctrl.spice is generated from it by synth/json_to_spice.py and is committed so that it can be read, and CI checks it against a fresh build.
 
 ## 2 Results
 
-No figure has been measured by a sign-off run yet. The table will list each figure with the run that made it and whether it comes from the schematic, an extracted layout or the model.
+RESULTS_TABLE
 
 ## 3 Commands
 
-Both commands do all set-up on a fresh machine.
+Both commands do all set-up on a fresh machine that carries the tools and the kit.
 
 | Command | Does |
 |---|---|
-| `make loop` | builds the netlists and runs the whole modulator at typical in both ranges |
+| `make loop` | builds the netlists and the logic, and runs the whole modulator at typical in both ranges |
 | `make test` | runs the tests of the bench measurements |
 
-The project needs the sign-off command `signoff`, installed on the machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Open items are listed in signoff/pending.
+The project needs the sign-off command `signoff`, installed on the machine. `make signoff` runs it whole. Only a last line of SIGNOFF PASS from `signoff run` is signed off, and SIGNOFF OPEN means that what failed is on the pending list. Open items, with their reasons and measured figures, are listed in signoff/pending, which CI prints.
 
 ## 4 Status
 
-The first cut is incomplete. The integrators, the top cell, the benches and their measurement code are written, and the leaf schematics are in progress. Nothing has been run through `signoff` yet, and CI has not been run.
+The whole modulator is a first cut on transistors, simulated from schematics with estimated wire loads. No block is drawn yet. The discrete-time model and its event-driven reference, the logic bench, the flow of dsm_ctrl and the layout are not built, and their rows are pending. Design failures met so far are described in doc/failures.rst, the design review coverage in doc/design_review.rst, and the attempts on the OTA gain in doc/attempts/ota_gain.rst.
