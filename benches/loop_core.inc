@@ -34,9 +34,11 @@ vssd   vssd 0 0
 * ------------------------------------------------------------------------------
 * References, bias and input
 * ------------------------------------------------------------------------------
-vrefp  vrefp_s 0 pwl(0 0 {tramp} 0.80)
+* The references come from a buffer that is up before this supply. Ramped
+* with it, vrefp stopped the solver with a timestep too small at ss_cold.
+vrefp  vrefp_s 0 0.80
 rrefp  vrefp_s vrefp 10
-vrefn  vrefn_s 0 pwl(0 0 {tramp} 0.30)
+vrefn  vrefn_s 0 0.30
 rrefn  vrefn_s vrefn 10
 vvcm   vcm_s 0 pwl(0 0 {tramp} 0.55)
 rvcm   vcm_s vcm 100

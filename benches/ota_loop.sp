@@ -28,11 +28,14 @@ ota_loop: integrator loop gain by injection and OTA gain from a ramp
 .param cfb2   = {11.7p*(1+3*range)}
 .param iramp  = 0.6u
 .param dramp  = {iramp*40k*(1+3*range)}
-.param tup1   = {1.07*swing*cfb1/iramp}
+* The ramps overshoot the swing, so that it is still crossed with wcs
+* capacitors and resistors, and past the step that C0 couples into integrator2
+* when DAC2 turns.
+.param tup1   = {1.35*swing*cfb1/iramp}
 .param tdn1   = {2*tup1}
 .param t1end  = {mode==0 ? 1 : tset + tup1 + tdn1}
 .param t2on   = {mode==0 ? tset : t1end + 5*tclk}
-.param tup2   = {1.07*swing*cfb2/6.25u}
+.param tup2   = {1.8*swing*cfb2/6.25u}
 .param tdn2   = {2*tup2}
 .param tstop  = {mode==0 ? tset + tpre + twin + tclk : t2on + tup2 + tdn2 + tclk}
 .param tmax   = {mode==0 ? 1/(25*f0*k1_7) : tclk/100}
