@@ -42,7 +42,7 @@ R2.2   phase margin shown on one integrator only      high      ota_loop opens b
 2 Pre-roll of the loop window
 =============================
 
-The loop window starts at bs_valid plus a pre-roll. One loop_fast run at tt (schematic) was made with 40 cycles of pre-roll and 296 cycles after bs_valid, and its bitstream was read with a pre-roll of 4 and of 40 cycles from the same waveform. A run with a pre-roll of 4 is the same simulation cut shorter, so no second run was made.
+The loop window starts at bs_valid plus a pre-roll. One loop_fast run at tt (schematic, before the pad capacitance and held references of the present decks) was made with 40 cycles of pre-roll and 296 cycles after bs_valid, and its bitstream was read with a pre-roll of 4 and of 40 cycles from the same waveform. A run with a pre-roll of 4 is the same simulation cut shorter, so no second run was made.
 
 The table gives the two readings.
 
@@ -58,4 +58,16 @@ The two differ by one step of the 256-cycle window (2/256), which is a shift of 
 3 Simulation time of the loop runs
 ==================================
 
-PLACEHOLDER
+One loop_fast run at tt (schematic, Gear integration, KLU, relative tolerance 1e-3, absolute current tolerance 100 pA, supplies driven directly) was timed with ngspice's own statistics. The table gives them. That run was made before the pad capacitance and the held references of the present decks were added, so it is indicative.
+
+=================================  ==========
+Statistic                          loop_fast
+=================================  ==========
+Total analysis time (CPU)          1437 s
+Matrix load (device evaluation)    1314 s
+Time points, accepted              43119
+Time points, rejected              14641
+Newton iterations                  247804
+=================================  ==========
+
+The 6-minute target of the plan is missed by a factor of four. About 150 time points are taken in each clock period, most of them on the clock and DAC edges, and evaluating the PSP devices takes 91% of the time. The reset chain of dsm_ctrl was cut to six flip-flops and every capacitor bank side is one instance, and a relative tolerance of 1e-3 was kept because 1e-4 ran past 37 minutes without finishing. No loop_slow run has been timed on its own yet. CI prints the same statistics for every bench run at every corner, and those are the figures of record.

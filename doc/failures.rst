@@ -27,12 +27,22 @@ A loop_fast deck run with trapezoidal integration to save time stopped with "tim
 
 cmfb_step at tt (schematic) gave 26 to 28 cycles in the fast range with 0.22 pF sampling capacitors, and 46 cycles once they were raised to 0.6 pF, against a limit of 20. A run that saved the bias nodes showed that the step itself was barely visible. VBREF, fed from VBN through 120 kOhm, had been pumped to 0.63 V by the sampling capacitors during the supply ramp and reset, and recovered with a time constant near 1 us. The SC CMFB holds each output common mode at VCM plus the CMFB node minus VBREF, so the outputs followed VBREF down. The eight sampling capacitors of the two integrators load VBREF like 16 kOhm at 12.8 MHz, far below the isolating resistor. VBREF is now the diode of its own stage-two sink unit (MREF), fed by a cascoded copy of the bias current through a PMOS mirror, so it is a few kOhm and recovers within a few cycles.
 
-1.5 Loop benches stop with "timestep too small" at a relative tolerance of 1e-3
---------------------------------------------------------------------------------
+1.5 Loop benches stop with "timestep too small"
+-------------------------------------------------
 
-To shorten the loop runs, loop_fast and loop_slow were tried at tt with a relative tolerance of 1e-3. Runs stopped at 5.2 us to 18.7 us with "timestep too small" on vdda, vrefp or ibias_pin, nodes held by a source through 0.2 Ohm to 10 MOhm. Board decoupling on the supplies or the references only moved the failure to another node. With the supplies driven directly and the absolute current tolerance raised from 1 pA to 100 pA, loop_fast ran to the end in 1276 s of CPU.
+To shorten the loop runs, loop_fast and loop_slow were tried at tt with a relative tolerance of 1e-3. Runs stopped at 5.2 us to 18.7 us with "timestep too small" on vdda, vrefp or ibias_pin, nodes held by a source through 0.2 Ohm to 10 MOhm. Board decoupling on the supplies or the references only moved the failure to another node. With the supplies driven directly and the absolute current tolerance raised from 1 pA to 100 pA, loop_fast ran to the end at tt in 1437 s of CPU. A startup run at tt still stopped on vrefp at 3.9 us and ran through once 1 pF of pad capacitance was put on each analog pin. At ss_cold the same decks still stopped on vrefp during the supply ramp (startup at 3.1 us, two mismatch samples of loop_fast at 4.0 us and 4.9 us), also with 100 pF on the references or a larger gmin. A startup deck at ss_cold whose references were held at their value from the start ran past the ramp, so the loop and startup decks now hold the references through the supply ramp, as a reference buffer that is up first would. ota_loop and cmfb_step keep a relative tolerance of 1e-4 and ramp the references, and they ran at every corner.
 
 1.6 ota_loop tones carried no signal
 ------------------------------------
 
 The first ota_loop runs returned a loop gain of exactly one at 180 degrees, so the phase margins read 0 deg for any amplifier. Each injection source was written as a braced ternary times the tone sum, and ngspice read the braced ternary as the whole expression, so the source held a constant 0.2 mV. The amplitude is now a parameter of its own. The same runs read the DC gain from a ramp with about 460 uV rms of clocked ripple on the summing nodes, which buried the error that 60 dB leaves. Both ramp signals are now averaged over one clock period before the slope is fitted.
+
+1.7 Cascoded OTA slowed the common-mode settling
+------------------------------------------------
+
+The second attempt on the OTA gain cascoded the input pair and raised the stage-one common-mode sense resistors to 3.6 MOhm. In cmfb_step (schematic) the output common mode then took 56 cycles at tt, 88 at ss_cold and 60 at ff_hot to settle in the fast range, and the startup bench at ss_cold did not settle integrator1 by its end. The sense resistors and their bypass capacitors set a pole near 1 us in the stage-one common-mode loop. The amplifier of the first attempt was restored, and the gain row stays unmet.
+
+1.8 Phase margin of integrator2
+-------------------------------
+
+ota_loop (schematic) gives integrator2 a phase margin of 56.5 deg at tt and 54.6 deg at ff_hot in the fast range, and 51.3 deg at tt in the slow range, against 60 deg. Integrator1 gives 65.8 deg and 57.8 deg. The second integrator's output carries C2 in series with C0 to the DAC node, and both scale by four in the slow range while the amplifier current falls by four. The compensation of the amplifier in integrator2 has not been reworked yet, so both rows are pending.

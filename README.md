@@ -19,7 +19,20 @@ Each block is one file. The leaf blocks are xschem schematics in xschem/ (bias, 
 
 ## 2 Results
 
-RESULTS_TABLE
+The table lists the rows of the specification that have a transistor bench. Every figure comes from schematic netlists with estimated wire loads; none comes from an extracted layout or from the model. The run that made each figure is named beside it.
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| bitstream_fast_typical (avg_error) | at most 0.02 | 0.000 | tt | signoff sim loop_fast, before the pad capacitance and held references |
+| power_fast | at most 2.0 mW | 1.154 mW | tt | same run |
+| cmfb_settling | at most 20 cycles | 0 / 6 / 32 cycles | tt / ss_cold / ff_hot | bench runs of an interrupted CI run of commit 2ca2062 |
+| startup (ready_us) | at most 10 us | 5.78 / 5.47 us | tt / ff_hot | same CI run |
+| ota_gain | at least 60 dB | 49.6 / 48.7 dB | tt / ff_hot | same CI run, fast range |
+| ota_phase_margin | at least 60 deg | 56.5 / 70.4 / 54.6 deg | tt / ss_cold / ff_hot | same CI run |
+| ota_phase_margin_slow | at least 60 deg | 51.3 deg | tt | same CI run |
+| dac_switch_ron | at most 100 ohm | 41.5 ohm | tt | signoff sim dac_switch |
+
+Rows that are not met stand in signoff/pending with their figures.
 
 ## 3 Commands
 
