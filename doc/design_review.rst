@@ -58,16 +58,16 @@ The two differ by one step of the 256-cycle window (2/256), which is a shift of 
 3 Simulation time of the loop runs
 ==================================
 
-One loop_fast run at tt (schematic, Gear integration, KLU, relative tolerance 1e-3, absolute current tolerance 100 pA, supplies driven directly) was timed with ngspice's own statistics. The table gives them. That run was made before the pad capacitance and the held references of the present decks were added, so it is indicative.
+The loop_fast run at tt of the CI run of commit dad2134 (schematic, Gear integration, KLU, relative tolerance 1e-3, absolute current tolerance 100 pA) was timed with ngspice's own statistics. The table gives them. The machine ran eight other simulations at the same time, which stretches the CPU time somewhat.
 
 =================================  ==========
 Statistic                          loop_fast
 =================================  ==========
-Total analysis time (CPU)          1437 s
-Matrix load (device evaluation)    1314 s
-Time points, accepted              43119
-Time points, rejected              14641
-Newton iterations                  247804
+Total analysis time (CPU)          1464 s
+Matrix load (device evaluation)    1337 s
+Time points, accepted              43095
+Time points, rejected              14203
+Newton iterations                  243993
 =================================  ==========
 
-The 6-minute target of the plan is missed by a factor of four. About 150 time points are taken in each clock period, most of them on the clock and DAC edges, and evaluating the PSP devices takes 91% of the time. The reset chain of dsm_ctrl was cut to six flip-flops and every capacitor bank side is one instance, and a relative tolerance of 1e-3 was kept because 1e-4 ran past 37 minutes without finishing. No loop_slow run has been timed on its own yet. CI prints the same statistics for every bench run at every corner, and those are the figures of record.
+The 6-minute target of the plan is missed by a factor of four. About 150 time points are taken in each clock period, most of them on the clock and DAC edges, and evaluating the PSP devices takes 91% of the time. The same decks stop with a timestep too small at ss_cold and ff_hot (Design failures, section 1.5), so their times are not known. The reset chain of dsm_ctrl was cut to six flip-flops and every capacitor bank side is one instance, and a relative tolerance of 1e-3 was kept because 1e-4 ran past 37 minutes without finishing. No loop_slow run has been timed on its own yet. CI prints the same statistics for every bench run at every corner, and those are the figures of record.

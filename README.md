@@ -23,11 +23,12 @@ The table lists the rows of the specification that have a transistor bench. Ever
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| bitstream_fast_typical (avg_error) | at most 0.02 | 0.000 | tt | signoff sim loop_fast, before the pad capacitance and held references |
-| power_fast | at most 2.0 mW | 1.154 mW | tt | same run |
-| cmfb_settling | at most 20 cycles | 0 / 6 / 32 cycles | tt / ss_cold / ff_hot | bench runs of an interrupted CI run of commit 2ca2062 |
-| startup (ready_us) | at most 10 us | 5.78 / 5.47 us | tt / ff_hot | same CI run |
-| ota_gain | at least 60 dB | 49.6 / 48.7 dB | tt / ff_hot | same CI run, fast range |
+| bitstream_fast_typical (avg_error) | at most 0.02 | 0.0078 | tt | CI run of commit dad2134 |
+| power_fast | at most 2.0 mW | 1.154 mW | tt | same CI run |
+| bitstream_fast | at most 0.02 | no figure at ss_cold or ff_hot (the simulator stops) | ss_cold, ff_hot | same CI run |
+| cmfb_settling | at most 20 cycles | 0 / 6 / 32 cycles | tt / ss_cold / ff_hot | CI run of commit dad2134 |
+| startup (ready_us) | at most 10 us | 5.78 / 5.47 / 5.47 us | tt / ss_cold / ff_hot | CI run of commit dad2134 |
+| ota_gain | at least 60 dB | 49.6 / 48.7 dB | tt / ff_hot | bench runs of an interrupted CI run of commit 2ca2062, fast range |
 | ota_phase_margin | at least 60 deg | 56.5 / 70.4 / 54.6 deg | tt / ss_cold / ff_hot | same CI run |
 | ota_phase_margin_slow | at least 60 deg | 51.3 deg | tt | same CI run |
 | dac_switch_ron | at most 100 ohm | 41.5 ohm | tt | signoff sim dac_switch |
