@@ -13,10 +13,9 @@ No.    Failing case                                   Severity  Fix, and the tes
 1      SNDR falls with the RC spread                  high      no fix inside the specification; model sweep over     open
                                                                 rho and the rows at typical passives, 125 C and
                                                                 both passive crossings are listed in pending
-2      integrators overload at rho 0.61               high      a1 0.2 and stage 2 scaled by 6 in the banks;          open
-                                                                ota_loop prints the gain at +-0.31 V per side,
-                                                                the ss, 1.08 V figure and the crossing run are
-                                                                not made yet
+2      integrators overload at rho 0.61            high      a1 0.2 and stage 2 scaled by 6 in the banks;          open
+                                                                ota_loop reads the gain across +-0.31 V per side
+                                                                (section 4); the crossing run is not made yet
 3      excess delay leaves out OTA and rsil           high      ota_loop prints the unity-gain bandwidth; the        open
                                                                 model that takes it is not built yet
 4      SC CMFB has no DC operating point              high      ota_loop injects in transient after the common       done
@@ -58,16 +57,32 @@ The two differ by one step of the 256-cycle window (2/256), which is a shift of 
 3 Simulation time of the loop runs
 ==================================
 
-The loop_fast run at tt of the CI run of commit dad2134 (schematic, Gear integration, KLU, relative tolerance 1e-3, absolute current tolerance 100 pA) was timed with ngspice's own statistics. The table gives them. The machine ran eight other simulations at the same time, which stretches the CPU time somewhat.
+The loop_fast run at tt of the CI run of commit dad2134 (schematic, Gear integration, KLU, relative tolerance 1e-3, absolute current tolerance 100 pA) was timed with ngspice's own statistics, and so was a loop_slow run at tt made with ``signoff sim`` on the same commit. The table gives them. The machine ran eight to eleven other simulations at the same time during both runs, which stretches the CPU time somewhat.
 
-=================================  ==========
-Statistic                          loop_fast
-=================================  ==========
-Total analysis time (CPU)          1464 s
-Matrix load (device evaluation)    1337 s
-Time points, accepted              43095
-Time points, rejected              14203
-Newton iterations                  243993
-=================================  ==========
+=================================  ==========  ==========
+Statistic                          loop_fast   loop_slow
+=================================  ==========  ==========
+Total analysis time (CPU)          1464 s      1528 s
+Matrix load (device evaluation)    1337 s      1394 s
+Time points, accepted              43095       35697
+Time points, rejected              14203       11727
+Newton iterations                  243993      199631
+=================================  ==========  ==========
 
-The 6-minute target of the plan is missed by a factor of four. About 150 time points are taken in each clock period, most of them on the clock and DAC edges, and evaluating the PSP devices takes 91% of the time. The same decks stop with a timestep too small at ss_cold and ff_hot (Design failures, section 1.5), so their times are not known. The reset chain of dsm_ctrl was cut to six flip-flops and every capacitor bank side is one instance, and a relative tolerance of 1e-3 was kept because 1e-4 ran past 37 minutes without finishing. No loop_slow run has been timed on its own yet. CI prints the same statistics for every bench run at every corner, and those are the figures of record.
+The 6-minute target of the plan is missed by a factor of four. About 150 time points are taken in each clock period, most of them on the clock and DAC edges, and evaluating the PSP devices takes 91% of the time. The same decks stop with a timestep too small at ss_cold (both ranges) and at ff_hot (fast range) (Design failures, section 1.5), so their times are not known. The reset chain of dsm_ctrl was cut to six flip-flops and every capacitor bank side is one instance, and a relative tolerance of 1e-3 was kept because 1e-4 ran past 37 minutes without finishing. CI prints the same statistics for every bench run at every corner, and those are the figures of record.
+
+4 Amplifier gain across the swing
+=================================
+
+The ramp of ota_loop in the CI run of commit dad2134 (schematic, fast range) was read in six bins across +-0.31 V per side with the clock-period average of the bench. The table gives the lowest and highest bin.
+
+===========  =========  ============================  =====================
+Integrator   Corner     Gain across the swing         Centre bin
+===========  =========  ============================  =====================
+integrator1  tt         49.0 to 49.6 dB               49.6 dB
+integrator2  tt         52.1 to 53.6 dB               52.9 dB
+integrator1  ss_cold    48.7 to 50.0 dB               50.1 dB
+integrator2  ss_cold    not read                      not read
+===========  =========  ============================  =====================
+
+At ss, 1.08 V and -40 C the first amplifier holds its gain across the swing, which is still 10 dB short of the row. The ramp of integrator2 at ss_cold reached only +0.45 V differential, starting from -0.39 V after C0 coupled the DAC step, so the upper bin had no points and the bench could not give a figure. Whether the amplifier clips there or the ramp falls short with wcs passives has not been settled.
