@@ -30,7 +30,7 @@ cmfb_step at tt (schematic) gave 26 to 28 cycles in the fast range with 0.22 pF 
 1.5 Loop benches stop with "timestep too small"
 -------------------------------------------------
 
-To shorten the loop runs, loop_fast and loop_slow were tried at tt with a relative tolerance of 1e-3. Runs stopped at 5.2 us to 18.7 us with "timestep too small" on vdda, vrefp or ibias_pin, nodes held by a source through 0.2 Ohm to 10 MOhm. Board decoupling on the supplies or the references only moved the failure to another node. With the supplies driven directly and the absolute current tolerance raised from 1 pA to 100 pA, loop_fast ran to the end at tt in 1437 s of CPU. A startup run at tt still stopped on vrefp at 3.9 us and ran through once 1 pF of pad capacitance was put on each analog pin. At ss_cold the same decks still stopped on vrefp during the supply ramp (startup at 3.1 us, two mismatch samples of loop_fast at 4.0 us and 4.9 us), also with 100 pF on the references or a larger gmin. A startup deck at ss_cold whose references were held at their value from the start ran past the ramp, so the loop and startup decks now hold the references through the supply ramp, as a reference buffer that is up first would. ota_loop and cmfb_step keep a relative tolerance of 1e-4 and ramp the references, and they ran at every corner. The loop decks still stop on vrefp at ss_cold (15.8 us, and five of the eight mismatch samples) and at ff_hot (22.0 us), after the supply ramp, each time the DAC switches turn. The PMOS and NMOS of each DAC leg are driven from the same node, so both can conduct for a moment on every edge and pull a spike of current through the 10 Ohm reference source. This is the suspected cause, not yet shown by a run, and a driver that breaks before it makes is the planned fix. A loop_fast deck at ss_cold at a relative tolerance of 1e-4 had not stopped after 9 minutes of CPU, where the same deck at 1e-3 stopped after 83 s, and it was not run to its end.
+To shorten the loop runs, loop_fast and loop_slow were tried at tt with a relative tolerance of 1e-3. Runs stopped at 5.2 us to 18.7 us with "timestep too small" on vdda, vrefp or ibias_pin, nodes held by a source through 0.2 Ohm to 10 MOhm. Board decoupling on the supplies or the references only moved the failure to another node. With the supplies driven directly and the absolute current tolerance raised from 1 pA to 100 pA, loop_fast ran to the end at tt in 1437 s of CPU. A startup run at tt still stopped on vrefp at 3.9 us and ran through once 1 pF of pad capacitance was put on each analog pin. At ss_cold the same decks still stopped on vrefp during the supply ramp (startup at 3.1 us, two mismatch samples of loop_fast at 4.0 us and 4.9 us), also with 100 pF on the references or a larger gmin. A startup deck at ss_cold whose references were held at their value from the start ran past the ramp, so the loop and startup decks now hold the references through the supply ramp, as a reference buffer that is up first would. ota_loop and cmfb_step keep a relative tolerance of 1e-4 and ramp the references, and they ran at every corner. The loop decks still stop on vrefp at ss_cold (loop_fast at 15.8 us and in seven of the eight mismatch samples, loop_slow at 62.0 us) and at ff_hot (22.0 us), after the supply ramp, each time the DAC switches turn. The PMOS and NMOS of each DAC leg are driven from the same node, so both can conduct for a moment on every edge and pull a spike of current through the 10 Ohm reference source. This is the suspected cause, not yet shown by a run, and a driver that breaks before it makes is the planned fix. A loop_fast deck at ss_cold at a relative tolerance of 1e-4 had not stopped after 9 minutes of CPU, where the same deck at 1e-3 stopped after 83 s, and it was not run to its end.
 
 1.6 ota_loop tones carried no signal
 ------------------------------------
@@ -45,4 +45,4 @@ The second attempt on the OTA gain cascoded the input pair and raised the stage-
 1.8 Phase margin of integrator2
 -------------------------------
 
-ota_loop (schematic) gives integrator2 a phase margin of 56.5 deg at tt and 54.6 deg at ff_hot in the fast range, and 51.3 deg at tt in the slow range, against 60 deg. Integrator1 gives 65.8 deg and 57.8 deg. The second integrator's output carries C2 in series with C0 to the DAC node, and both scale by four in the slow range while the amplifier current falls by four. The compensation of the amplifier in integrator2 has not been reworked yet, so both rows are pending.
+ota_loop (schematic, CI run of commit dad2134) gives integrator2 a phase margin of 56.4 deg at tt and 54.6 deg at ff_hot in the fast range, and 51.6 deg at tt and 50.0 deg at ff_hot in the slow range, against 60 deg. Integrator1 gives 65.7 deg and 57.8 deg at tt. The second integrator's output carries C2 in series with C0 to the DAC node, and both scale by four in the slow range while the amplifier current falls by four. The compensation of the amplifier in integrator2 has not been reworked yet, so both rows are pending.

@@ -26,15 +26,16 @@ The table lists the rows of the specification that have a transistor bench. Ever
 | bitstream_fast_typical (avg_error) | at most 0.02 | 0.0078 | tt | CI run of commit dad2134 |
 | power_fast | at most 2.0 mW | 1.154 mW | tt | same CI run |
 | bitstream_fast | at most 0.02 | no figure at ss_cold or ff_hot (the simulator stops) | ss_cold, ff_hot | same CI run |
+| bitstream_fast_mismatch | at most 0.03 | 0.000 in sample 3, no figure in the other seven (the simulator stops) | ss_cold, 8 samples | CI run of commit dad2134 |
 | bitstream_slow_typical (avg_error) | at most 0.02 | 0.0078 | tt | signoff sim loop_slow of commit dad2134 |
 | power_slow | at most 0.6 mW | 0.332 mW | tt | same run |
 | bitstream_slow | at most 0.02 | 0.0078 / no figure (the simulator stops) | ff_hot / ss_cold | signoff sim loop_slow of commit dad2134 |
 | cmfb_settling | at most 20 cycles | 0 / 6 / 32 cycles | tt / ss_cold / ff_hot | CI run of commit dad2134 |
 | startup (ready_us) | at most 10 us | 5.78 / 5.47 / 5.47 us | tt / ss_cold / ff_hot | CI run of commit dad2134 |
-| ota_gain | at least 60 dB | 49.6 / 48.7 dB | tt / ff_hot | bench runs of an interrupted CI run of commit 2ca2062, fast range |
-| ota_phase_margin | at least 60 deg | 56.5 / 70.4 / 54.6 deg | tt / ss_cold / ff_hot | same CI run |
-| ota_phase_margin_slow | at least 60 deg | 51.3 deg | tt | same CI run |
-| dac_switch_ron | at most 100 ohm | 41.5 ohm | tt | signoff sim dac_switch |
+| ota_gain | at least 60 dB | 47.4 / no figure / 46.0 dB | tt / ss_cold / ff_hot | CI run of commit dad2134 |
+| ota_phase_margin | at least 60 deg | 56.4 / no figure / 54.6 deg | tt / ss_cold / ff_hot | same CI run |
+| ota_phase_margin_slow | at least 60 deg | 51.6 / no figure / 50.0 deg | tt / ss_cold / ff_hot | same CI run |
+| dac_switch_ron | at most 100 ohm | 41.5 / 53.4 / 32.2 ohm | tt / ss_cold / ff_hot | CI run of commit dad2134 |
 
 Rows that are not met stand in signoff/pending with their figures.
 
