@@ -33,9 +33,10 @@ No.    Failing case                                   Severity  Fix, and the tes
 R2.1   series input switch distorts the input         high      the always-on input switch is removed, so Rin         done
                                                                 meets the summing node directly; the 0.5 Ron/Rin
                                                                 shift it would have matched is under 0.00125
-R2.2   phase margin shown on one integrator only      high      ota_loop opens both integrators, integrator2 with     done
-                                                                DAC2 and C0, in both ranges; the rows take the
-                                                                lowest margin and the lowest gain
+R2.2   phase margin shown on one integrator only  high      ota_loop opens both integrators, integrator2 with     open
+                                                                DAC2 and C0, in both ranges, and the rows take the
+                                                                lowest figure; integrator2 misses 60 deg in both
+                                                                ranges, so both rows are pending
 =====  =============================================  ========  ====================================================  ======
 
 2 Pre-roll of the loop window
