@@ -13,12 +13,12 @@ No.    Failing case                                   Severity  Fix, and the tes
 1      SNDR falls with the RC spread                  high      no fix inside the specification; model sweep over     open
                                                                 rho and the rows at typical passives, 125 C and
                                                                 both passive crossings are listed in pending
-2      integrators overload at rho 0.61            high      a1 0.2 and stage 2 scaled by 6 in the banks;          open
+2      integrators overload at rho 0.61               high      a1 0.2 and stage 2 scaled by 6 in the banks;          open
                                                                 ota_loop reads the gain across +-0.31 V per side
                                                                 (section 4); the crossing run is not made yet
-3      excess delay leaves out OTA and rsil           high      ota_loop prints the unity-gain bandwidth; the        open
+3      excess delay leaves out OTA and rsil           high      ota_loop prints the unity-gain bandwidth; the         open
                                                                 model that takes it is not built yet
-4      SC CMFB has no DC operating point              high      ota_loop injects in transient after the common       done
+4      SC CMFB has no DC operating point              high      ota_loop injects in transient after the common        done
                                                                 mode settles and prints the CMFB node; the loop
                                                                 benches hold RST_N past 10 us, start at bs_valid
                                                                 and fail beyond 10 mV; loop_fast pre-roll of 4
@@ -26,14 +26,14 @@ No.    Failing case                                   Severity  Fix, and the tes
 5      switch resistance breaks accuracy              medium    dac_switch row of at most 100 ohm; the input          open
                                                                 switch is removed (R2.1); the agreement bench
                                                                 and model test are not built yet
-6      range output unknown during reset              medium    range_slow is a buffer of RANGE in dsm_ctrl; the     open
+6      range output unknown during reset              medium    range_slow is a buffer of RANGE in dsm_ctrl; the      open
                                                                 Icarus reset test is not built yet
 7      CI time does not close                         high      loop runs timed with ngspice statistics (section 3);  open
                                                                 the 6-minute target is missed
 R2.1   series input switch distorts the input         high      the always-on input switch is removed, so Rin         done
                                                                 meets the summing node directly; the 0.5 Ron/Rin
                                                                 shift it would have matched is under 0.00125
-R2.2   phase margin shown on one integrator only  high      ota_loop opens both integrators, integrator2 with     open
+R2.2   phase margin shown on one integrator only      high      ota_loop opens both integrators, integrator2 with     open
                                                                 DAC2 and C0, in both ranges, and the rows take the
                                                                 lowest figure; integrator2 misses 60 deg in both
                                                                 ranges, so both rows are pending
