@@ -50,14 +50,7 @@ rinp   inp_s inp 50
 vinn   inn_s 0 pwl(0 0 {tramp} 0.55 {tstep} 0.55 {tstep+2n} 0.65)
 rinn   inn_s inn 50
 
-* Pad, ESD and package, about 1 pF on each analog pin. Without it, vrefp
-* behind its 10 ohm source stopped the solver with a timestep too small.
-cpadrp vrefp     0 1p
-cpadrn vrefn     0 1p
-cpadcm vcm       0 1p
-cpadib ibias_pin 0 1p
-cpadip inp       0 1p
-cpadin inn       0 1p
+.include $ROOT/benches/pads.inc
 vbit   bit_s 0 pulse(0 {vddd} {0.75*tclk} 0.3n 0.3n {tclk-0.3n} {2*tclk})
 rbit   bit_s bit 50
 vbitb  bitb_s 0 pulse({vddd} 0 {0.75*tclk} 0.3n 0.3n {tclk-0.3n} {2*tclk})

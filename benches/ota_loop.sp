@@ -104,14 +104,7 @@ vinn   inn_s 0 pwl(0 0 {tramp} {mode==0 ? 0.55 : 0.3} {tset} {mode==0 ? 0.55 : 0
 +             {tset+tup1+1n} {mode==0 ? 0.55 : 0.3+dramp})
 rinn   inn_s inn 50
 
-* Pad, ESD and package, about 1 pF on each analog pin. Without it, vrefp
-* behind its 10 ohm source stopped the solver with a timestep too small.
-cpadrp vrefp     0 1p
-cpadrn vrefn     0 1p
-cpadcm vcm       0 1p
-cpadib ibias_pin 0 1p
-cpadip inp       0 1p
-cpadin inn       0 1p
+.include $ROOT/benches/pads.inc
 
 * Alternating decisions for mode 0, held ones for mode 1, chosen by resistance
 vbalt  balt 0 pulse(0 {vddd} {0.75*tclk} 0.3n 0.3n {tclk-0.3n} {2*tclk})

@@ -37,14 +37,7 @@ rinp   inp_s inp 50
 vinn   inn_s 0 pwl(0 0 {tramp} 0.425)
 rinn   inn_s inn 50
 
-* Pad, ESD and package, about 1 pF on each analog pin. Without it, vrefp
-* behind its 10 ohm source stopped the solver with a timestep too small.
-cpadrp vrefp     0 1p
-cpadrn vrefn     0 1p
-cpadcm vcm       0 1p
-cpadib ibias_pin 0 1p
-cpadip inp       0 1p
-cpadin inn       0 1p
+.include $ROOT/benches/pads.inc
 vclk   clk_s 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk-1n} {tclk})
 rclk   clk_s clk 50
 vrange range_s 0 pwl(0 0 {tramp} {range*vddd})
