@@ -46,3 +46,8 @@ The second attempt on the OTA gain cascoded the input pair and raised the stage-
 -------------------------------
 
 ota_loop (schematic, CI run of commit dad2134) gives integrator2 a phase margin of 56.4 deg at tt and 54.6 deg at ff_hot in the fast range, and 51.6 deg at tt and 50.0 deg at ff_hot in the slow range, against 60 deg. Integrator1 gives 65.7 deg and 57.8 deg at tt. The second integrator's output carries C2 in series with C0 to the DAC node, and both scale by four in the slow range while the amplifier current falls by four. The compensation of the amplifier in integrator2 has not been reworked yet, so both rows are pending.
+
+1.9 Integrator2 leaves its linear range in the ota_loop tone run
+----------------------------------------------------------------
+
+In the tone window of ota_loop at tt (schematic, CI run of commit dad2134), integrator2's differential output drifts up to +0.73 V, past the 0.62 V swing, and its summing node carries 0.47 V peak-to-peak. Integrator1 stays within -0.04 to +0.08 V with 33 mV on its summing node. In that run the DACs alternate with no loop around integrator2, so any imbalance in its input is integrated, and C0 kicks the summing node on every DAC edge. The phase margins of integrator2 are therefore read off a large-signal operating point. They are kept in the pending rows with this caveat. The planned fix is to centre integrator2 in the tone window, for instance by closing a slow DC loop around it, and then to repeat the run.

@@ -37,6 +37,8 @@ The table lists the rows of the specification that have a transistor bench. Ever
 | ota_phase_margin_slow | at least 60 deg | 51.6 / no figure / 50.0 deg | tt / ss_cold / ff_hot | same CI run |
 | dac_switch_ron | at most 100 ohm | 41.5 / 53.4 / 32.2 ohm | tt / ss_cold / ff_hot | CI run of commit dad2134 |
 
+The phase margins of integrator2 were read while its output had drifted past the swing in the tone run, so they are not trusted yet (Design failures, section 1.9).
+
 Rows that are not met stand in signoff/pending with their figures.
 
 ## 3 Commands
