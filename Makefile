@@ -8,15 +8,20 @@ PDK         := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS       := bias ota cmfb cap_bank dac_switch strongarm sr_latch retime_latch clock_phases
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
+DRAWN       := dac_switch
+LAYOUTS     := $(DRAWN:%=build/layout/%.gds)
 
 # ------------------------------------------------------------------------------
 # Schematic netlists
 # ------------------------------------------------------------------------------
 
+# Drawn leaves are simulated from their extracted layout, so their GDS is built
+# with the netlists.
 .PHONY: netlist
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(LAYOUTS)
 
 # xschem exits non-zero on an unconnected pin, which stops the build here. It
 # also drops a cell's own parameters from the top .subckt line, so they are put
@@ -40,6 +45,26 @@ build/rtl/dsm_ctrl.spice: rtl/dsm_ctrl.sv synth/dsm_ctrl.ys synth/json_to_spice.
 	@mkdir -p build/rtl
 	yosys -q -s synth/dsm_ctrl.ys
 	python3 synth/json_to_spice.py build/rtl/dsm_ctrl.json $@
+
+# ------------------------------------------------------------------------------
+# Layouts
+# ------------------------------------------------------------------------------
+
+.PHONY: layout layout-png
+layout: $(LAYOUTS)
+
+# Magic reads commands from stdin once a script ends, so stdin is closed. A
+# script that stops early writes no GDS, which fails the rule.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "no $@, see build/layout/$*.log"; exit 1; }
+
+layout-png: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+	    klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/render.py || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Set-up, tests and the main job
