@@ -11,7 +11,7 @@ XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS       := bias ota cmfb cap_bank dac_switch strongarm sr_latch retime_latch clock_phases
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
-DRAWN       := dac_switch
+DRAWN       := dac_switch cmfb
 LAYOUTS     := $(DRAWN:%=build/layout/%.gds)
 
 # ------------------------------------------------------------------------------
