@@ -375,9 +375,24 @@ def bench_cmfb_step(folder):
     print(f"settle_cycles = {worst(results, 'max')}")
 
 
+def pin_figures(time, waves, edges, nominal):
+    """IBIAS pin voltage, headroom to VDDA, pin current and MB0 current,
+    averaged over the last two whole clock periods of a run."""
+    if len(edges) < 3:
+        raise MeasureError("fewer than three rising clock edges")
+    start, stop = edges[-3], edges[-1]
+    pin = window_mean(time, column(waves, "pin"), start, stop)
+    supply = window_mean(time, column(waves, "vdda"), start, stop)
+    current = window_mean(time, column(waves, "ipin"), start, stop)
+    reference = window_mean(time, column(waves, "imb0"), start, stop)
+    if not 0.9 * nominal <= current <= 1.1 * nominal:
+        raise MeasureError(f"pin current {current * 1e6:.3f} uA is not within 10% of {nominal * 1e6:.1f} uA")
+    return pin, supply - pin, current, reference
+
+
 def bench_startup(folder):
     params = read_params(os.path.join(folder, "params.txt"))
-    results = []
+    results, pins, headrooms = [], [], []
     for mode in ("fast", "slow"):
         waves = read_wrdata(os.path.join(folder, f"startup_{mode}.dat"))
         time = column(waves, "time")
@@ -399,7 +414,18 @@ def bench_startup(folder):
         value = (max(ready) - params["ramp_start"]) * 1e6
         print(f"ready_{mode}_us = {value:.3f}")
         results.append(value)
+
+        pin, headroom, current, reference = pin_figures(time, waves, edges, params["ibias"])
+        print(f"pin_{mode}_v = {pin:.4f}")
+        print(f"headroom_{mode}_v = {headroom:.4f}")
+        print(f"ibias_{mode}_ua = {current * 1e6:.4f}")
+        print(f"mb0_{mode}_ua = {reference * 1e6:.4f}")
+        print(f"mb0_share_{mode} = {reference / current:.5f}")
+        pins.append(pin)
+        headrooms.append(headroom)
     print(f"ready_us = {worst(results, 'max'):.3f}")
+    print(f"pin_v = {worst(pins, 'max'):.4f}")
+    print(f"headroom_v = {worst(headrooms, 'min'):.4f}")
 
 
 def main(argv=None):

@@ -16,6 +16,9 @@ startup: supply ramp to settled bias and common mode
 .param tstop  = 14u
 .param tstep  = {tclk/16}
 
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
 * Driven directly: through 0.2 ohm, vdda stopped the solver with a timestep
 * too small.
 vdda   vdda 0 pwl(0 0 {tramp} {vdd})
@@ -30,14 +33,34 @@ vrefn  vrefn_s 0 0.30
 rrefn  vrefn_s vrefn 10
 vvcm   vcm_s 0 pwl(0 0 {tramp} 0.55)
 rvcm   vcm_s vcm 100
-ibias  vdda ibias_pin 10u
-rbias  vdda ibias_pin 10meg
 vinp   inp_s 0 pwl(0 0 {tramp} 0.675)
 rinp   inp_s inp 50
 vinn   inn_s 0 pwl(0 0 {tramp} 0.425)
 rinn   inn_s inn 50
 
-.include $ROOT/benches/pads.inc
+* Pads of pads.inc, except IBIAS, which is fed on the die with 0.1 pF
+cpadrp vrefp     0 1p
+cpadrn vrefn     0 1p
+cpadcm vcm       0 1p
+cpadip inp       0 1p
+cpadin inn       0 1p
+cpadib ibias_pin 0 0.1p
+
+* ------------------------------------------------------------------------------
+* IBIAS source
+* ------------------------------------------------------------------------------
+* A PMOS mirror on VDDA, so the pin sees a real compliance limit. Its reference
+* current rises with the supply, as one from a reference block on VDDA would.
+iref   ibias_gate 0 pwl(0 0 {tramp} 10u)
+xmsrcd ibias_gate ibias_gate vdda vdda sg13_lv_pmos w=16u l=2u ng=1
++      as=4.64p ad=4.64p ps=32.58u pd=32.58u
+xmsrc  ibias_src  ibias_gate vdda vdda sg13_lv_pmos w=16u l=2u ng=1
++      as=4.64p ad=4.64p ps=32.58u pd=32.58u
+vibias ibias_src ibias_pin 0
+
+* ------------------------------------------------------------------------------
+* Clock, range and reset
+* ------------------------------------------------------------------------------
 vclk   clk_s 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk-1n} {tclk})
 rclk   clk_s clk 50
 vrange range_s 0 pwl(0 0 {tramp} {range*vddd})
@@ -45,13 +68,26 @@ rrange range_s range 1k
 vrst   rst_n 0 0
 cbs    bs 0 20f
 
+* Time points through each StrongARM decision. Each source drives nothing and
+* has a corner every 100 ps, eight of them covering 3.2 ns from every rising
+* clock edge. Without them one step can span the whole regeneration.
+vtp0   tp0 0 pulse(0 1 {0.5*tclk+0.0n} 100p 100p 100p {tclk})
+vtp1   tp1 0 pulse(0 1 {0.5*tclk+0.4n} 100p 100p 100p {tclk})
+vtp2   tp2 0 pulse(0 1 {0.5*tclk+0.8n} 100p 100p 100p {tclk})
+vtp3   tp3 0 pulse(0 1 {0.5*tclk+1.2n} 100p 100p 100p {tclk})
+vtp4   tp4 0 pulse(0 1 {0.5*tclk+1.6n} 100p 100p 100p {tclk})
+vtp5   tp5 0 pulse(0 1 {0.5*tclk+2.0n} 100p 100p 100p {tclk})
+vtp6   tp6 0 pulse(0 1 {0.5*tclk+2.4n} 100p 100p 100p {tclk})
+vtp7   tp7 0 pulse(0 1 {0.5*tclk+2.8n} 100p 100p 100p {tclk})
+
 xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm ibias_pin clk range rst_n bs modulator
 
 .csparam tstop = {tstop}
 .csparam tstep = {tstep}
 
 .options method=gear reltol=1e-3 abstol=1e-10 klu
-.save v(clk) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vbn)
+.save v(clk) v(vdda) v(ibias_pin) i(vibias) @n.xdut.xbias.xmb0.nsg13_lv_nmos[ids]
+.save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vbn)
 
 .control
 set num_threads=1
@@ -61,6 +97,7 @@ echo "vcm 0.55" > params.txt
 echo "cm_tolerance 0.010" >> params.txt
 echo "bias_tolerance 0.01" >> params.txt
 echo "ramp_start 0" >> params.txt
+echo "ibias 10e-6" >> params.txt
 
 tran $&tstep $&tstop
 let o1p = v(xdut.o1p)
@@ -68,7 +105,11 @@ let o1n = v(xdut.o1n)
 let o2p = v(xdut.o2p)
 let o2n = v(xdut.o2n)
 let vbn = v(xdut.vbn)
-wrdata startup_fast.dat v(clk) o1p o1n o2p o2n vbn
+let pin = v(ibias_pin)
+let ipin = i(vibias)
+let imb0 = @n.xdut.xbias.xmb0.nsg13_lv_nmos[ids]
+wrdata startup_fast.dat v(clk) o1p o1n o2p o2n vbn v(vdda) pin ipin imb0
+rusage all
 destroy all
 
 alterparam range = 1
@@ -80,7 +121,10 @@ let o1n = v(xdut.o1n)
 let o2p = v(xdut.o2p)
 let o2n = v(xdut.o2n)
 let vbn = v(xdut.vbn)
-wrdata startup_slow.dat v(clk) o1p o1n o2p o2n vbn
-rusage totcputime
+let pin = v(ibias_pin)
+let ipin = i(vibias)
+let imb0 = @n.xdut.xbias.xmb0.nsg13_lv_nmos[ids]
+wrdata startup_slow.dat v(clk) o1p o1n o2p o2n vbn v(vdda) pin ipin imb0
+rusage all
 .endc
 .end
