@@ -38,16 +38,26 @@ xc1n  OUTP SUMN RANGE RANGEB VDDA VSSA cap_bank units=15
 * ------------------------------------------------------------------------------
 * Reset switch drive
 * ------------------------------------------------------------------------------
-xmrin RESETB RESET VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xmrip RESETB RESET VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* Each switch gate net carries about 0.6 pF. RESETD drives the NMOS gates and
+* RESETB, one inverter later, the PMOS gates, so both open within about 0.3 ns.
+xmrian rstin  RESET  VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmriap rstin  RESET  VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmrdn  RESETD rstin  VSSA VSSA sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
+xmrdp  RESETD rstin  VDDA VDDA sg13_lv_pmos w=12u l=0.13u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u
+xmrbn  RESETB RESETD VSSA VSSA sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
+xmrbp  RESETB RESETD VDDA VDDA sg13_lv_pmos w=12u l=0.13u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u
 
 * ------------------------------------------------------------------------------
 * Reset switches across C1
 * ------------------------------------------------------------------------------
-xmrstpn SUMP RESET OUTN VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmrstpp SUMP RESETB OUTN VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmrstnn SUMN RESET OUTP VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmrstnp SUMN RESETB OUTP VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* Both switch types sit near mid-rail, where a 1 um and 2 um pair reaches 115
+* kOhm at ss, 1.08 V and -40 C. With 80 um each in 10 um fingers the pair is
+* 0.72 kOhm there, so the 25 uA of a full-scale input against the static DAC
+* leaves 18 mV across it. The smaller drain faces the summing node.
+xmrstpn SUMP RESETD OUTN VSSA sg13_lv_nmos w=80u l=0.13u ng=8 as=14.5p ad=11.6p ps=102.9u pd=82.32u
+xmrstpp SUMP RESETB OUTN VDDA sg13_lv_pmos w=80u l=0.13u ng=8 as=14.5p ad=11.6p ps=102.9u pd=82.32u
+xmrstnn SUMN RESETD OUTP VSSA sg13_lv_nmos w=80u l=0.13u ng=8 as=14.5p ad=11.6p ps=102.9u pd=82.32u
+xmrstnp SUMN RESETB OUTP VDDA sg13_lv_pmos w=80u l=0.13u ng=8 as=14.5p ad=11.6p ps=102.9u pd=82.32u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -25,10 +25,11 @@ xint2  o1p o1n o2p o2n s2p s2n s2p s2n bit bitb VREFP VREFN VCM vbn vbnc vbref
 * Quantizer and half-cycle retiming
 * ------------------------------------------------------------------------------
 * The retiming latch opens on the falling edge, so each DAC pulse runs from
-* 0.5 Ts to 1.5 Ts after the edge that sampled it.
+* 0.5 Ts to 1.5 Ts after the edge that sampled it. While intrst is high it holds
+* bit low, so the DAC stays static and the reset switches clear both integrators.
 xcmp   o2p o2n ck setb rstb VDDD VSSD strongarm
 xsr    setb rstb q qb VDDD VSSD sr_latch
-xrt    q qb ck bit bitb VDDD VSSD retime_latch
+xrt    q qb ck intrst bit bitb VDDD VSSD retime_latch
 
 * ------------------------------------------------------------------------------
 * Control logic

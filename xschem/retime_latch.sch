@@ -10,6 +10,7 @@ retime_latch.sch   Decision latch, transparent while CLK is low
 C {devices/ipin.sym} -300 -100 0 0 {name=p_d lab=D}
 C {devices/ipin.sym} -300 -60 0 0 {name=p_db lab=DB}
 C {devices/ipin.sym} -300 -20 0 0 {name=p_clk lab=CLK}
+C {devices/ipin.sym} -300 180 0 0 {name=p_rst lab=RST}
 C {devices/opin.sym} -300 20 0 0 {name=p_q lab=Q}
 C {devices/opin.sym} -300 60 0 0 {name=p_qb lab=QB}
 C {devices/iopin.sym} -300 100 0 0 {name=p_vddd lab=VDDD}
@@ -158,23 +159,23 @@ N 400 800 360 800 {lab=xa}
 C {devices/lab_pin.sym} 360 800 0 0 {name=l_mnfwa_-20_0 lab=xa}
 N 440 800 480 800 {lab=VSSD}
 C {devices/lab_pin.sym} 480 800 0 1 {name=l_mnfwa_20_0 lab=VSSD}
-T {storage inverter} 530 755 0 0 0.2 0.2 {}
+T {storage NOR, RST forces Q low} 530 755 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1000 0 0 {name=MPFWA
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
-as=0.29p
-ad=0.29p
-ps=2.58u
-pd=2.58u
+as=0.58p
+ad=0.58p
+ps=4.58u
+pd=4.58u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 440 1030 440 1060 {lab=sa}
 C {devices/lab_pin.sym} 440 1060 0 1 {name=l_mpfwa_20_30 lab=sa}
-N 440 970 440 940 {lab=VDDD}
-C {devices/lab_pin.sym} 440 940 0 1 {name=l_mpfwa_20_-30 lab=VDDD}
+N 440 970 440 940 {lab=sa_r}
+C {devices/lab_pin.sym} 440 940 0 1 {name=l_mpfwa_20_-30 lab=sa_r}
 N 400 1000 360 1000 {lab=xa}
 C {devices/lab_pin.sym} 360 1000 0 0 {name=l_mpfwa_-20_0 lab=xa}
 N 440 1000 480 1000 {lab=VDDD}
@@ -427,25 +428,25 @@ N 1280 600 1320 600 {lab=VSSD}
 C {devices/lab_pin.sym} 1320 600 0 1 {name=l_mninba_20_0 lab=VSSD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 800 0 0 {name=MNFWB
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
-as=0.145p
-ad=0.145p
-ps=1.58u
-pd=1.58u
+as=0.29p
+ad=0.29p
+ps=2.58u
+pd=2.58u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1280 770 1280 740 {lab=sb}
 C {devices/lab_pin.sym} 1280 740 0 1 {name=l_mnfwb_20_-30 lab=sb}
-N 1280 830 1280 860 {lab=VSSD}
-C {devices/lab_pin.sym} 1280 860 0 1 {name=l_mnfwb_20_30 lab=VSSD}
+N 1280 830 1280 860 {lab=sb_n}
+C {devices/lab_pin.sym} 1280 860 0 1 {name=l_mnfwb_20_30 lab=sb_n}
 N 1240 800 1200 800 {lab=xb}
 C {devices/lab_pin.sym} 1200 800 0 0 {name=l_mnfwb_-20_0 lab=xb}
 N 1280 800 1320 800 {lab=VSSD}
 C {devices/lab_pin.sym} 1320 800 0 1 {name=l_mnfwb_20_0 lab=VSSD}
-T {storage inverter} 1370 755 0 0 0.2 0.2 {}
+T {storage NAND, RST forces QB high} 1370 755 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1000 0 0 {name=MPFWB
 l=0.13u
 w=1u
@@ -630,3 +631,129 @@ N 1660 600 1620 600 {lab=mb}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l_mpdrb_-20_0 lab=mb}
 N 1700 600 1740 600 {lab=VDDD}
 C {devices/lab_pin.sym} 1740 600 0 1 {name=l_mpdrb_20_0 lab=VDDD}
+T {Reset} 2040 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MNRI
+l=0.13u
+w=0.5u
+ng=1
+m=1
+as=0.145p
+ad=0.145p
+ps=1.58u
+pd=1.58u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2120 -30 2120 -60 {lab=rstb}
+C {devices/lab_pin.sym} 2120 -60 0 1 {name=l_mnri_20_-30 lab=rstb}
+N 2120 30 2120 60 {lab=VSSD}
+C {devices/lab_pin.sym} 2120 60 0 1 {name=l_mnri_20_30 lab=VSSD}
+N 2080 0 2040 0 {lab=RST}
+C {devices/lab_pin.sym} 2040 0 0 0 {name=l_mnri_-20_0 lab=RST}
+N 2120 0 2160 0 {lab=VSSD}
+C {devices/lab_pin.sym} 2160 0 0 1 {name=l_mnri_20_0 lab=VSSD}
+T {local reset complement} 2210 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MPRI
+l=0.13u
+w=1u
+ng=1
+m=1
+as=0.29p
+ad=0.29p
+ps=2.58u
+pd=2.58u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2120 170 2120 140 {lab=VDDD}
+C {devices/lab_pin.sym} 2120 140 0 1 {name=l_mpri_20_-30 lab=VDDD}
+N 2120 230 2120 260 {lab=rstb}
+C {devices/lab_pin.sym} 2120 260 0 1 {name=l_mpri_20_30 lab=rstb}
+N 2080 200 2040 200 {lab=RST}
+C {devices/lab_pin.sym} 2040 200 0 0 {name=l_mpri_-20_0 lab=RST}
+N 2120 200 2160 200 {lab=VDDD}
+C {devices/lab_pin.sym} 2160 200 0 1 {name=l_mpri_20_0 lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=MPRA
+l=0.13u
+w=2u
+ng=1
+m=1
+as=0.58p
+ad=0.58p
+ps=4.58u
+pd=4.58u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2120 370 2120 340 {lab=VDDD}
+C {devices/lab_pin.sym} 2120 340 0 1 {name=l_mpra_20_-30 lab=VDDD}
+N 2120 430 2120 460 {lab=sa_r}
+C {devices/lab_pin.sym} 2120 460 0 1 {name=l_mpra_20_30 lab=sa_r}
+N 2080 400 2040 400 {lab=RST}
+C {devices/lab_pin.sym} 2040 400 0 0 {name=l_mpra_-20_0 lab=RST}
+N 2120 400 2160 400 {lab=VDDD}
+C {devices/lab_pin.sym} 2160 400 0 1 {name=l_mpra_20_0 lab=VDDD}
+T {NOR series device, twice the width} 2210 355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MNRA
+l=0.13u
+w=0.5u
+ng=1
+m=1
+as=0.145p
+ad=0.145p
+ps=1.58u
+pd=1.58u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2120 570 2120 540 {lab=sa}
+C {devices/lab_pin.sym} 2120 540 0 1 {name=l_mnra_20_-30 lab=sa}
+N 2120 630 2120 660 {lab=VSSD}
+C {devices/lab_pin.sym} 2120 660 0 1 {name=l_mnra_20_30 lab=VSSD}
+N 2080 600 2040 600 {lab=RST}
+C {devices/lab_pin.sym} 2040 600 0 0 {name=l_mnra_-20_0 lab=RST}
+N 2120 600 2160 600 {lab=VSSD}
+C {devices/lab_pin.sym} 2160 600 0 1 {name=l_mnra_20_0 lab=VSSD}
+T {pulls sa low, so Q is 0 in reset} 2210 555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=MNRB
+l=0.13u
+w=1u
+ng=1
+m=1
+as=0.29p
+ad=0.29p
+ps=2.58u
+pd=2.58u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2120 770 2120 740 {lab=sb_n}
+C {devices/lab_pin.sym} 2120 740 0 1 {name=l_mnrb_20_-30 lab=sb_n}
+N 2120 830 2120 860 {lab=VSSD}
+C {devices/lab_pin.sym} 2120 860 0 1 {name=l_mnrb_20_30 lab=VSSD}
+N 2080 800 2040 800 {lab=rstb}
+C {devices/lab_pin.sym} 2040 800 0 0 {name=l_mnrb_-20_0 lab=rstb}
+N 2120 800 2160 800 {lab=VSSD}
+C {devices/lab_pin.sym} 2160 800 0 1 {name=l_mnrb_20_0 lab=VSSD}
+T {NAND series device, twice the width} 2210 755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=MPRB
+l=0.13u
+w=1u
+ng=1
+m=1
+as=0.29p
+ad=0.29p
+ps=2.58u
+pd=2.58u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2120 970 2120 940 {lab=VDDD}
+C {devices/lab_pin.sym} 2120 940 0 1 {name=l_mprb_20_-30 lab=VDDD}
+N 2120 1030 2120 1060 {lab=sb}
+C {devices/lab_pin.sym} 2120 1060 0 1 {name=l_mprb_20_30 lab=sb}
+N 2080 1000 2040 1000 {lab=rstb}
+C {devices/lab_pin.sym} 2040 1000 0 0 {name=l_mprb_-20_0 lab=rstb}
+N 2120 1000 2160 1000 {lab=VDDD}
+C {devices/lab_pin.sym} 2160 1000 0 1 {name=l_mprb_20_0 lab=VDDD}
+T {pulls sb high, so QB is 1 in reset} 2210 955 0 0 0.2 0.2 {}
