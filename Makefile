@@ -34,12 +34,17 @@ build/xschem/%.spice: xschem/%.sch
 # ------------------------------------------------------------------------------
 
 .PHONY: rtl
-rtl: build/rtl/dsm_ctrl.spice
+rtl: build/rtl/dsm_ctrl.spice build/rtl/dsm_ctrl_cosim.vvp
 
 build/rtl/dsm_ctrl.spice: rtl/dsm_ctrl.sv synth/dsm_ctrl.ys synth/json_to_spice.py
 	@mkdir -p build/rtl
 	yosys -q -s synth/dsm_ctrl.ys
 	python3 synth/json_to_spice.py build/rtl/dsm_ctrl.json $@
+
+# The loop benches run the logic in Icarus through d_cosim
+build/rtl/dsm_ctrl_cosim.vvp: rtl/dsm_ctrl.sv benches/dsm_ctrl_cosim.v
+	@mkdir -p build/rtl
+	iverilog -g2012 -s dsm_ctrl_cosim -o $@ rtl/dsm_ctrl.sv benches/dsm_ctrl_cosim.v
 
 # ------------------------------------------------------------------------------
 # Set-up, tests and the main job

@@ -1,23 +1,23 @@
 * ==============================================================================
 * loop_core.inc                 Whole-modulator testbench body, DC input
 * ==============================================================================
-* The including deck sets fclk, range, cycles and preroll.
+* The including deck sets fclk, range, cycles, preroll and tsettle.
 
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/modulator.spice
-.include $ROOT/build/rtl/dsm_ctrl.spice
+.include $ROOT/benches/dsm_ctrl_cosim.inc
 
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* Supplies ramp over tramp. RST_N rises a quarter period after the first rising
-* edge past 10 us, the longest start-up that the specification allows.
+* Supplies ramp over 1 us. RST_N rises a quarter period after the first rising
+* edge past tsettle, by which the output common mode has settled.
 .param tclk   = {1/fclk}
-.param tramp  = 5u
-.param trst   = {ceil(10u/tclk)*tclk + 0.25*tclk}
+.param tramp  = 1u
+.param trst   = {ceil(tsettle/tclk)*tclk + 0.25*tclk}
 .param tstep  = {tclk/16}
-.param tstop  = {trst + (cycles + preroll + 12)*tclk}
+.param tstop  = {trst + (cycles + preroll + 8)*tclk}
 .param vinp   = 0.675
 .param vinn   = 0.425
 
@@ -64,33 +64,62 @@ cbs    bs 0 20f
 
 xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm ibias_pin clk range rst_n bs modulator
 
-.csparam tstop = {tstop}
-.csparam tstep = {tstep}
-.csparam vsupd = {vddd}
+* ------------------------------------------------------------------------------
+* Forced time points
+* ------------------------------------------------------------------------------
+* The kit's PSP model has no voltage limiting, so a time step that spans a
+* latch decision lets Newton run away or settle on a wrong state. These sources
+* drive nothing. Their corners put a time point every 100 ps for 3 ns after
+* every clock edge, rising and falling.
+.param tforce = {0.5*tclk}
+vforce0 force0 0 pulse(0 1 {tforce}       100p 100p 100p {0.5*tclk})
+vforce1 force1 0 pulse(0 1 {tforce+0.3n}  100p 100p 100p {0.5*tclk})
+vforce2 force2 0 pulse(0 1 {tforce+0.6n}  100p 100p 100p {0.5*tclk})
+vforce3 force3 0 pulse(0 1 {tforce+0.9n}  100p 100p 100p {0.5*tclk})
+vforce4 force4 0 pulse(0 1 {tforce+1.2n}  100p 100p 100p {0.5*tclk})
+vforce5 force5 0 pulse(0 1 {tforce+1.5n}  100p 100p 100p {0.5*tclk})
+vforce6 force6 0 pulse(0 1 {tforce+1.8n}  100p 100p 100p {0.5*tclk})
+vforce7 force7 0 pulse(0 1 {tforce+2.1n}  100p 100p 100p {0.5*tclk})
+vforce8 force8 0 pulse(0 1 {tforce+2.4n}  100p 100p 100p {0.5*tclk})
+vforce9 force9 0 pulse(0 1 {tforce+2.7n}  100p 100p 100p {0.5*tclk})
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+.csparam tstop   = {tstop}
+.csparam tstep   = {tstep}
+.csparam vsupd   = {vddd}
 .csparam ncycles = {cycles}
-.csparam nskip = {preroll}
+.csparam nskip   = {preroll}
+.csparam tsupply = {tramp}
 
 .options method=gear reltol=1e-3 abstol=1e-10 klu
-.save v(clk) v(bs) v(xdut.bsvalid) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
-+     v(vdda) v(vddd) i(vdda) i(vddd)
+.save v(clk) v(bs) v(xdut.bsvalid) v(xdut.intrst) v(xdut.bit) v(xdut.bitb)
++     v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(vdda) v(vddd) i(vdda) i(vddd)
 
 .control
 set num_threads=1
+* Without it, the XSPICE devices make ngspice drop trtol to 1.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 tran $&tstep $&tstop
 rusage all
 let bsvalid = v(xdut.bsvalid)
+let intrst = v(xdut.intrst)
+let bit = v(xdut.bit)
+let bitb = v(xdut.bitb)
 let o1p = v(xdut.o1p)
 let o1n = v(xdut.o1n)
 let o2p = v(xdut.o2p)
 let o2n = v(xdut.o2n)
 let idda = -i(vdda)
 let iddd = -i(vddd)
-wrdata loop.dat v(clk) v(bs) bsvalid o1p o1n o2p o2n v(vdda) idda v(vddd) iddd
+wrdata loop.dat v(clk) v(bs) bsvalid intrst bit bitb o1p o1n o2p o2n v(vdda) idda v(vddd) iddd
 echo "vddd $&vsupd" > params.txt
 echo "vcm 0.55" >> params.txt
 echo "target 0.5" >> params.txt
 echo "cycles $&ncycles" >> params.txt
 echo "preroll $&nskip" >> params.txt
+echo "supply_ramp $&tsupply" >> params.txt
 .endc
