@@ -305,6 +305,111 @@ def bench_loop(folder, preroll):
         raise MeasureError(f"output common mode {cm_error * 1e3:.1f} mV from VCM at the window start")
 
 
+# ------------------------------------------------------------------------------
+# Loop integrity
+# ------------------------------------------------------------------------------
+
+def crossings(time, wave, threshold):
+    """Times at which wave crosses threshold either way, interpolated."""
+    above = wave >= threshold
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def falling_crossings(time, wave, threshold):
+    above = wave >= threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edges_outside(edges, clock_falls, window):
+    """Number of edges that do not lie within window after a falling clock
+    edge. An edge before the first falling clock edge is outside."""
+    if len(clock_falls) == 0:
+        raise MeasureError("no falling clock edge")
+    edges = np.asarray(edges)
+    index = np.searchsorted(clock_falls, edges, side="right") - 1
+    lag = edges - np.asarray(clock_falls)[np.clip(index, 0, None)]
+    return int(np.count_nonzero((index < 0) | (lag > window)))
+
+
+def side_peak(time, sides, centre, start, stop):
+    """Largest excursion of either side from centre over [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 16:
+        raise MeasureError("too few points in the peak window")
+    return max(float(np.max(np.abs(side[inside] - centre))) for side in sides)
+
+
+def release_edge(time, clock_edges, reset, threshold, after):
+    """The rising clock edge at which the integrator reset ends: the last one
+    before reset falls. Reset must fall exactly once after the given time."""
+    changes = crossings(time, reset, threshold)
+    changes = changes[changes > after]
+    if len(changes) != 1 or reset[-1] >= threshold:
+        raise MeasureError(f"integrator reset changes {len(changes)} times after the ramp, one fall expected")
+    before = clock_edges[clock_edges < changes[0]]
+    if len(before) < 2:
+        raise MeasureError("no full clock cycle before the reset ends")
+    return float(before[-1])
+
+
+def bench_loop_checks(folder, window=3e-9):
+    waves = read_wrdata(os.path.join(folder, "loop.dat"))
+    params = read_params(os.path.join(folder, "params.txt"))
+    time = column(waves, "time")
+    threshold = 0.5 * params["vddd"]
+    settled = params["supply_ramp"]
+    clock = column(waves, "clk")
+    edges = rising_edges(time, clock)
+    period = float(np.median(np.diff(edges)))
+
+    # DAC drive edges against the falling clock edges, from the end of the ramp
+    falls = falling_crossings(time, clock, threshold)
+    total, outside = 0, 0
+    for net in ("bit", "bitb"):
+        found = crossings(time, column(waves, net), threshold)
+        found = found[found > settled]
+        total += len(found)
+        outside += edges_outside(found, falls, window)
+
+    # Last reset cycle
+    release = release_edge(time, edges, column(waves, "intrst"), threshold, settled)
+    reset = {}
+    for stage in ("1", "2"):
+        differential = column(waves, f"o{stage}p") - column(waves, f"o{stage}n")
+        inside = (time >= release - period) & (time <= release)
+        if np.count_nonzero(inside) < 16:
+            raise MeasureError("too few points in the last reset cycle")
+        reset[stage] = float(np.max(np.abs(differential[inside])))
+
+    # Integrator peaks over the bitstream window
+    at = edges + 0.25 * period
+    at = at[at < time[-1]]
+    valid = sample(time, column(waves, "bsvalid"), at) > threshold
+    length = int(params["cycles"])
+    first = loop_window(at, valid, int(params.get("preroll", 0)), length)
+    start, stop = edges[first], edges[first + length - 1] + period
+    peaks = {stage: side_peak(time, (column(waves, f"o{stage}p"), column(waves, f"o{stage}n")),
+                              params["vcm"], start, stop) for stage in ("1", "2")}
+
+    if total == 0:
+        raise MeasureError("the DAC never switched")
+    print(f"dac_edges = {total}")
+    print(f"dac_edges_outside = {outside}")
+    print(f"reset_int1_mv = {reset['1'] * 1e3:.3f}")
+    print(f"reset_int2_mv = {reset['2'] * 1e3:.3f}")
+    print(f"reset_mv = {worst(reset.values(), 'max') * 1e3:.3f}")
+    print(f"peak_int1_v = {peaks['1']:.4f}")
+    print(f"peak_int2_v = {peaks['2']:.4f}")
+    print(f"peak_v = {worst(peaks.values(), 'max'):.4f}")
+    print(f"release_us = {release * 1e6:.4f}")
+
+
 def bench_ota_loop(folder):
     params = read_params(os.path.join(folder, "params.txt"))
     margins, gains, crossings = {}, {}, {}
@@ -404,7 +509,7 @@ def bench_startup(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from a bench's waveforms")
-    parser.add_argument("bench", choices=["loop", "ota_loop", "cmfb_step", "startup"])
+    parser.add_argument("bench", choices=["loop", "loop_checks", "ota_loop", "cmfb_step", "startup"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--preroll", type=int, default=None,
                         help="cycles skipped after bs_valid (default: from params.txt)")
@@ -412,6 +517,8 @@ def main(argv=None):
     try:
         if args.bench == "loop":
             bench_loop(args.folder, args.preroll)
+        elif args.bench == "loop_checks":
+            bench_loop_checks(args.folder)
         elif args.bench == "ota_loop":
             bench_ota_loop(args.folder)
         elif args.bench == "cmfb_step":
