@@ -258,8 +258,8 @@ def main(argv=None):
         run_data = transistor_start(args.folder, args.bits)
         rates = coefficients(components(slow=args.slow), run_data["period"])
         state = (0.0, 0.0) if args.empty else run_data["state"]
-        decisions, _ = run(rates, run_data["target"] * args.vref, args.vref, args.bits,
-                           run_data["alpha"], state, run_data["y_static"])
+        decisions, samples = run(rates, run_data["target"] * args.vref, args.vref, args.bits,
+                                 run_data["alpha"], state, run_data["y_static"])
         model = (decisions > 0).astype(int)
         agree, first = agreement(model, run_data["bits"])
     except (MeasureError, KeyError, OSError) as error:
@@ -277,6 +277,9 @@ def main(argv=None):
     print(f"bits_agree = {agree}")
     print(f"bits_compared = {args.bits}")
     print(f"first_difference = {first}")
+    if first >= 0:
+        # how close the model's decision was there
+        print(f"model_x2_at_difference_mv = {samples[first] * 1e3:.3f}")
     return 0
 
 
