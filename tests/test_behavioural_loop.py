@@ -145,3 +145,11 @@ def test_transistor_start_from_a_run(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     assert loop.main(["--folder", str(tmp_path)]) == 1
+
+
+def test_garbled_run_fails(tmp_path):
+    cases = os.path.join(os.path.dirname(__file__), "cases")
+    with open(os.path.join(cases, "garbled.dat")) as handle:
+        (tmp_path / "loop.dat").write_text(handle.read())
+    (tmp_path / "params.txt").write_text("vddd 1.2\nvcm 0.55\ntarget 0.5\ncycles 8\npreroll 0\nsupply_ramp 1e-7\n")
+    assert loop.main(["--folder", str(tmp_path)]) == 1
