@@ -19,13 +19,13 @@ cpindec   decision VSSD 1.4f
 * ------------------------------------------------------------------------------
 * Bridges and the Verilog model
 * ------------------------------------------------------------------------------
-* Delays and edges are the cells' own (sg13g2_dfrbpq_1 clock to output in the
-* typical library) where the bridges and d_cosim would add 1 ns each by default.
-* The outputs change only on an input event, never on a delay inside the
-* Verilog, because Icarus cannot step back when ngspice rejects a time point
-* after it, and says so with an error. The outputs switch between fixed
-* levels, because scaling them by the supply through B sources multiplied the
-* Newton iterations.
+* d_cosim and the bridges default to 1 ns of delay. Here d_cosim adds the
+* 200 ps clock to output of sg13g2_dfrbpq_1 (typical library), and the output
+* bridges its 100 ps edges. The wrapper has no delays of its own, because Icarus
+* cannot step back when ngspice rejects a time point past an output that it
+* has already made, and reports a time reversal error. The outputs switch
+* between fixed levels, since scaling them by the supply through B sources
+* multiplied the Newton iterations.
 abin [clk rst_n range_in decision] [clk_d rst_n_d range_d decision_d] logic_in
 .model logic_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1e-12 fall_delay=1e-12)
 
