@@ -13,6 +13,7 @@ CELLS       := bias ota cmfb cap_bank dac_switch strongarm sr_latch retime_latch
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 DRAWN       := dac_switch cmfb
 LAYOUTS     := $(DRAWN:%=build/layout/%.gds)
+EXTRACTED   := $(DRAWN:%=build/pex/%.spice)
 
 # ------------------------------------------------------------------------------
 # Schematic netlists
@@ -21,7 +22,7 @@ LAYOUTS     := $(DRAWN:%=build/layout/%.gds)
 # Drawn leaves are simulated from their extracted layout, so their GDS is built
 # with the netlists.
 .PHONY: netlist
-netlist: $(NETLISTS) $(LAYOUTS)
+netlist: $(NETLISTS) $(LAYOUTS) $(EXTRACTED)
 
 # xschem exits non-zero on an unconnected pin, which stops the build here. It
 # also drops a cell's own parameters from the top .subckt line, so they are put
@@ -60,11 +61,19 @@ layout: $(LAYOUTS)
 
 # Magic reads commands from stdin once a script ends, so stdin is closed. A
 # script that stops early writes no GDS, which fails the rule.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "no $@, see build/layout/$*.log"; exit 1; }
+
+# The benches simulate this extraction, whose parallel fingers are merged, in
+# place of the one that signoff makes for its own checks.
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl
+	@mkdir -p build/pex
+	@rm -f $@
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/pex/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@, see build/pex/$*.log"; exit 1; }
 
 layout-png: $(LAYOUTS)
 	for cell in $(DRAWN); do \

@@ -10,41 +10,11 @@ snap internal
 cellname rename (UNNAMED) dac_switch
 load dac_switch
 
-set pitch 0.51
+source layout/draw.tcl
 
 # ------------------------------------------------------------------------------
-# Drawing helpers
+# Devices
 # ------------------------------------------------------------------------------
-
-proc rect {layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-# Horizontal or vertical wire of a given width between two points
-proc wire {layer width x0 y0 x1 y1} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] \
-                [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc pin {name layer x y} {
-    box $x $y $x $y
-    label $name c $layer
-    port make
-}
 
 # One transistor from the kit generator, placed by the centre of its gate
 # row (x) and the lower edge of its diffusion (y). NMOS take their gate
