@@ -50,16 +50,18 @@ C {lab_pin.sym} 780 -150 2 1 {name=l13 sig_type=std_logic lab=EXT}
 C {lab_pin.sym} 780 -90 2 1 {name=l14 sig_type=std_logic lab=A}
 T {} 840 -80 0 0 0.2 0.2 {}
 T {Range switch, T arrangement} 0 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M1 l=0.35u w=144u ng=12 m=\{units\} model=sg13_lv_nmos spiceprefix=X as=24.36p ad=20.88p ps=172.1u pd=147.5u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M1 l=0.35u w=24u ng=2 m=\{units\} model=sg13_lv_nmos spiceprefix=X as=6.96p ad=3.48p ps=49.16u pd=24.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 130 2 1 {name=l15 sig_type=std_logic lab=B}
 C {lab_pin.sym} -20 160 0 0 {name=l16 sig_type=std_logic lab=RANGE}
 C {lab_pin.sym} 20 190 2 1 {name=l17 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 20 160 2 1 {name=l18 sig_type=std_logic lab=VSSA}
-T {Carries the current at 0.55 V.
+T {Sized for 1.6 ns with the 1.95 pF extension:
+two in series are about 840 ohm at ss_cold with
+the channel at 0.55 V. A wider switch only adds its
+channel to the summing node in the slow range.
 L = 0.35u gives the lowest Ron at ss_cold.
-Two in series stay near 130 ohm, 0.25 ns with 1.95 pF.
-B on the inner drain strips.} 60 200 0 0 0.2 0.2 {}
+B on the inner drain strip.} 60 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 160 0 0 {name=M2 l=0.35u w=4u ng=1 m=\{units\} model=sg13_lv_pmos spiceprefix=X as=1.16p ad=1.16p ps=8.58u pd=8.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 130 2 1 {name=l19 sig_type=std_logic lab=MID}
@@ -69,7 +71,7 @@ C {lab_pin.sym} 440 160 2 1 {name=l22 sig_type=std_logic lab=VDDA}
 T {Keeps the switch closed if B rises.
 Small, at VGS = 0 in the fast range
 it leaks 1.5 nA per um into B at ff_hot.} 480 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M3 l=0.35u w=144u ng=12 m=\{units\} model=sg13_lv_nmos spiceprefix=X as=24.36p ad=20.88p ps=172.1u pd=147.5u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M3 l=0.35u w=24u ng=2 m=\{units\} model=sg13_lv_nmos spiceprefix=X as=6.96p ad=3.48p ps=49.16u pd=24.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 330 2 1 {name=l23 sig_type=std_logic lab=EXT}
 C {lab_pin.sym} -20 360 0 0 {name=l24 sig_type=std_logic lab=RANGE}
