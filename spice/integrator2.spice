@@ -7,7 +7,7 @@
 * Amplifier and common-mode loop
 * ------------------------------------------------------------------------------
 * SUM and GATE are one net in the modulator, as in integrator1.
-xota  GATEP GATEN OUTP OUTN cmfb VBN VBNC RANGE RANGEB VDDA VSSA ota
+xota  GATEP GATEN OUTP OUTN cmfb VBN RANGE RANGEB VDDA VSSA ota
 xcmfb OUTP OUTN cmfb VCM VBREF P1 P1B P2 P2B VDDA VSSA cmfb
 
 * ------------------------------------------------------------------------------
