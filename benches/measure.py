@@ -145,32 +145,50 @@ def loop_window(edges, valid_samples, preroll, length):
 
 
 # ------------------------------------------------------------------------------
-# Loop gain by injection
+# Loop gain by pulse injection
 # ------------------------------------------------------------------------------
 
-def tone_phasors(time, wave, frequencies, start, stop):
-    """Complex amplitudes of wave at each frequency over [start, stop].
+def signed_sum(time, wave, starts, signs, length, step):
+    """Mean of sign times wave over equal windows that open at each start.
 
-    The tones are fitted together with an offset and a straight line, because
-    an integrator's slow drift would otherwise leak into the lowest tones."""
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 16 + 2 * len(frequencies):
-        raise MeasureError("too few points in the analysis window")
-    t = time[inside] - start
-    columns = [np.ones_like(t), t / (stop - start)]
-    for frequency in frequencies:
-        columns += [np.cos(2 * np.pi * frequency * t), np.sin(2 * np.pi * frequency * t)]
-    fit = np.linalg.lstsq(np.column_stack(columns), wave[inside], rcond=None)[0]
-    shift = np.exp(-2j * np.pi * np.asarray(frequencies) * start)
-    return (fit[2::2] - 1j * fit[3::2]) * shift
+    With signs + - - + at starts a whole number of clock periods apart, the
+    clocked ripple, an offset and a linear drift cancel, and the response to
+    the pulses is left. Returns the time within the window and that response.
+    """
+    if len(starts) != len(signs) or not starts:
+        raise MeasureError("one sign is needed for each pulse")
+    if sum(signs) != 0:
+        raise MeasureError("the pulse signs must sum to zero")
+    grid = np.arange(0.0, length, step)
+    total = np.zeros_like(grid)
+    for start, sign in zip(starts, signs):
+        if start < time[0] or start + length > time[-1]:
+            raise MeasureError("pulse window outside the run")
+        total += sign * np.interp(start + grid, time, wave)
+    return grid, total / len(starts)
 
 
-def loop_gain(time, forward, ret, frequencies, start, stop):
-    """T = -V(return)/V(forward) for a series voltage injection."""
-    vf = tone_phasors(time, forward, frequencies, start, stop)
-    vr = tone_phasors(time, ret, frequencies, start, stop)
+def spectrum(grid, wave, frequencies):
+    """Fourier transform of a response that has died out within the grid."""
+    phase = np.exp(-2j * np.pi * np.outer(frequencies, grid))
+    values = phase * wave
+    return np.sum(0.5 * (values[:, 1:] + values[:, :-1]) * np.diff(grid), axis=1)
+
+
+def pulse_loop_gain(grid, forward, ret, frequencies):
+    """T = -V(return)/V(forward) for a series voltage injection.
+
+    Both responses must have died out in the last quarter of the window, or the
+    window holds no pulse or is too short for the loop."""
+    tail = grid >= 0.75 * grid[-1]
+    for name, wave in (("forward", forward), ("return", ret)):
+        peak = np.max(np.abs(wave))
+        if peak == 0 or np.sqrt(np.mean(wave[tail] ** 2)) > 0.02 * peak:
+            raise MeasureError(f"{name} response has not died out within the pulse window")
+    vf = spectrum(grid, forward, frequencies)
+    vr = spectrum(grid, ret, frequencies)
     if np.any(np.abs(vf) == 0):
-        raise MeasureError("no injected tone on the forward side")
+        raise MeasureError("no injected pulse on the forward side")
     return -vr / vf
 
 
@@ -183,14 +201,14 @@ def phase_margin(frequencies, gain):
     frequencies = np.asarray(frequencies, dtype=float)
     gain = np.asarray(gain)
     if np.any(np.diff(frequencies) <= 0):
-        raise MeasureError("tone frequencies must rise")
+        raise MeasureError("frequencies must rise")
     magnitude = np.abs(gain)
     phase = np.unwrap(np.angle(gain))
     if phase[0] > 0:
         phase -= 2 * np.pi
     below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if below.size == 0:
-        raise MeasureError("loop gain does not cross unity within the tones")
+        raise MeasureError("loop gain does not cross unity within the frequencies")
     k = int(below[0])
     x0, x1 = math.log(frequencies[k]), math.log(frequencies[k + 1])
     y0, y1 = math.log(magnitude[k]), math.log(magnitude[k + 1])
@@ -201,40 +219,48 @@ def phase_margin(frequencies, gain):
 
 
 # ------------------------------------------------------------------------------
-# Gain from a slow ramp
+# Gain from held output levels
 # ------------------------------------------------------------------------------
 
-def clock_average(time, wave, period, start, stop):
-    """Moving average over one clock period on a uniform grid from start to
-    stop. It removes the clocked ripple and passes a ramp unchanged."""
-    per_period = 64
-    if stop - start < 2 * period:
-        raise MeasureError("ramp shorter than two clock periods")
-    grid = np.arange(start, stop, period / per_period)
-    if grid[0] < time[0] or grid[-1] > time[-1]:
-        raise MeasureError("ramp window outside the run")
-    values = np.interp(grid, time, wave)
-    kernel = np.ones(per_period) / per_period
-    return np.convolve(values, kernel, mode="valid")
+def hold_means(time, output, error, stops, period, cycles):
+    """Output and input error, each averaged over the last cycles periods of
+    every hold. A whole number of periods removes the clocked ripple."""
+    levels, errors = [], []
+    for stop in stops:
+        start = stop - cycles * period
+        levels.append(window_mean(time, output, start, stop))
+        errors.append(window_mean(time, error, start, stop))
+    return np.array(levels), np.array(errors)
 
 
-def incremental_gain(output, error, bins):
-    """Slope of output against the amplifier's input error, per output bin.
+def secant_gains(levels, errors):
+    """Gain (V/V) between neighbouring held levels, which must rise.
 
-    Returns the centre of each bin and the gain (V/V) fitted in it. Bins are
-    edges on the output.
-    """
-    centres, gains = [], []
-    for low, high in zip(bins[:-1], bins[1:]):
-        inside = (output >= low) & (output < high)
-        if np.count_nonzero(inside) < 8:
-            raise MeasureError(f"too few points in output bin {low:.3f} to {high:.3f} V")
-        slope = np.polyfit(output[inside], error[inside], 1)[0]
-        if slope == 0:
-            raise MeasureError("flat input error, gain undefined")
-        centres.append(0.5 * (low + high))
-        gains.append(abs(1.0 / slope))
-    return np.array(centres), np.array(gains)
+    The amplifier input follows its output with the same sign, so a falling
+    error is a wrong sign and fails."""
+    levels, errors = np.asarray(levels), np.asarray(errors)
+    if levels.size < 2:
+        raise MeasureError("at least two held levels are needed")
+    steps = np.diff(levels)
+    if np.any(steps < 0.02):
+        raise MeasureError("held levels do not rise by at least 20 mV")
+    slopes = np.diff(errors)
+    if np.any(slopes <= 0):
+        raise MeasureError("input error does not follow the output with the amplifier's sign")
+    return 0.5 * (levels[1:] + levels[:-1]), steps / slopes
+
+
+def centre_gain(levels, errors):
+    """Gain (V/V) about mid-scale: the slope of a line through the held levels
+    other than the outermost two. It spans more output than one secant, so an
+    error of a microvolt on one hold moves it less."""
+    levels, errors = np.asarray(levels), np.asarray(errors)
+    if levels.size < 4:
+        raise MeasureError("at least four held levels are needed")
+    slope = np.polyfit(levels[1:-1], errors[1:-1], 1)[0]
+    if slope <= 0:
+        raise MeasureError("input error does not follow the output with the amplifier's sign")
+    return float(1.0 / slope)
 
 
 # ------------------------------------------------------------------------------
@@ -246,15 +272,17 @@ def cycle_means(time, wave, edges):
     return np.array([window_mean(time, wave, a, b) for a, b in zip(edges[:-1], edges[1:])])
 
 
-def settle_cycles(means, start, tolerance):
-    """Cycles from index start until every later mean lies within tolerance
-    of the last one."""
-    if start >= len(means) - 1:
-        raise MeasureError("step too close to the end of the run")
-    final = means[-1]
-    outside = np.nonzero(np.abs(means[start:] - final) > tolerance)[0]
-    if outside.size and outside[-1] >= len(means) - start - 2:
-        raise MeasureError("not settled by the end of the run")
+def settle_cycles(means, target, tolerance):
+    """Number of leading means that lie farther than tolerance from target,
+    counting every mean up to the last one outside. A level still outside in
+    the last two means has not settled: the whole record is returned as a lower
+    bound, so the record must be longer than any limit it is held to."""
+    means = np.asarray(means)
+    if means.size < 4:
+        raise MeasureError("too few cycles after the step")
+    outside = np.nonzero(np.abs(means - target) > tolerance)[0]
+    if outside.size and outside[-1] >= means.size - 2:
+        return int(means.size)
     return 0 if outside.size == 0 else int(outside[-1]) + 1
 
 
@@ -305,54 +333,80 @@ def bench_loop(folder, preroll):
         raise MeasureError(f"output common mode {cm_error * 1e3:.1f} mV from VCM at the window start")
 
 
+MIN_STEP_PAIRS = 15
+PULSE_SIGNS = (1, -1, -1, 1)
+PULSE_SPACING = 2
+FIRST_PULSE = {"1": 0, "2": 8}
+PULSE_CYCLES = 16
+HOLDS = 5
+HOLD_CYCLES = 3
+
+
 def bench_ota_loop(folder):
     params = read_params(os.path.join(folder, "params.txt"))
-    margins, gains, crossings = {}, {}, {}
+    vcm, swing = params["vcm"], params["swing"]
+    margins, crossings, gains, swings = {}, {}, {}, {}
     for mode in ("fast", "slow"):
-        waves = read_wrdata(os.path.join(folder, f"tones_{mode}.dat"))
+        period = params[f"clock_{mode}"]
+        first = params[f"pulse_{mode}"]
+        lead = 0.05 * period
+        length = PULSE_SPACING * period
+        frequencies = np.geomspace(0.2 / period, 20 / period, 400)
+        waves = read_wrdata(os.path.join(folder, f"pulses_{mode}.dat"))
         time = column(waves, "time")
-        f0 = params[f"f0_{mode}"]
-        start, stop = params[f"win_start_{mode}"], params[f"win_stop_{mode}"]
         for stage in ("1", "2"):
-            multipliers = sorted(int(params[key]) for key in params if key.startswith(f"tone{stage}_"))
-            if len(multipliers) < 4:
-                raise MeasureError(f"fewer than four tones for integrator {stage}")
-            frequencies = [m * f0 for m in multipliers]
+            common = 0.5 * (column(waves, f"o{stage}p") + column(waves, f"o{stage}n"))
+            cm_error = window_mean(time, common, first - period, first) - vcm
+            print(f"out_cm_int{stage}_{mode}_mv = {cm_error * 1e3:.3f}")
+            print(f"cmfb_int{stage}_{mode}_v = {window_mean(time, column(waves, f'cmfb{stage}'), first - period, first):.4f}")
+            if abs(cm_error) > 0.010:
+                raise MeasureError(f"integrator {stage} common mode {cm_error * 1e3:.1f} mV from VCM before the pulses ({mode})")
+
+            starts = [first - lead + (FIRST_PULSE[stage] + PULSE_SPACING * k) * period for k in range(len(PULSE_SIGNS))]
             forward = column(waves, f"g{stage}p") - column(waves, f"g{stage}n")
             ret = column(waves, f"s{stage}p") - column(waves, f"s{stage}n")
-            gain = loop_gain(time, forward, ret, frequencies, start, stop)
-            crossing, margin = phase_margin(frequencies, gain)
-            margins[(mode, stage)] = margin
-            crossings[(mode, stage)] = crossing
+            grid, vf = signed_sum(time, forward, starts, PULSE_SIGNS, length, period / 2000)
+            _, vr = signed_sum(time, ret, starts, PULSE_SIGNS, length, period / 2000)
+            crossing, margin = phase_margin(frequencies, pulse_loop_gain(grid, vf, vr, frequencies))
+            margins[(mode, stage)], crossings[(mode, stage)] = margin, crossing
             print(f"pm_int{stage}_{mode}_deg = {margin:.2f}")
             print(f"ugbw_int{stage}_{mode}_mhz = {crossing / 1e6:.2f}")
-            for side in ("o",):
-                common = 0.5 * (column(waves, f"{side}{stage}p") + column(waves, f"{side}{stage}n"))
-                print(f"out_cm_int{stage}_{mode}_mv = {(window_mean(time, common, start, stop) - params['vcm']) * 1e3:.3f}")
-            print(f"cmfb_int{stage}_{mode}_v = {window_mean(time, column(waves, f'cmfb{stage}'), start, stop):.4f}")
 
-        ramp = read_wrdata(os.path.join(folder, f"ramp_{mode}.dat"))
-        rtime = column(ramp, "time")
+            # Both outputs must stay inside the swing while any pulse is read.
+            inside = (time >= first - lead) & (time <= first - lead + PULSE_CYCLES * period)
+            peak = max(np.max(np.abs(column(waves, f"o{stage}{side}")[inside] - vcm)) for side in "pn")
+            print(f"out_peak_int{stage}_{mode}_v = {peak:.4f}")
+            if peak > swing:
+                raise MeasureError(f"integrator {stage} output {peak:.3f} V from VCM during the pulses ({mode})")
+
+        stair = read_wrdata(os.path.join(folder, f"stair_{mode}.dat"))
+        rtime = column(stair, "time")
         for stage in ("1", "2"):
-            lo, hi = params[f"ramp{stage}_start_{mode}"], params[f"ramp{stage}_stop_{mode}"]
-            period = params[f"clock_{mode}"]
-            output = clock_average(rtime, column(ramp, f"o{stage}p") - column(ramp, f"o{stage}n"), period, lo, hi)
-            error = clock_average(rtime, column(ramp, f"s{stage}p") - column(ramp, f"s{stage}n"), period, lo, hi)
-            swing = 2 * params["swing"]
-            _, centre = incremental_gain(output, error, np.array([-0.1, 0.1]))
-            _, spread = incremental_gain(output, error, np.linspace(-swing, swing, 7))
-            gains[(mode, stage)] = 20 * math.log10(centre[0])
+            stops = [params[f"hold{stage}_{k}_{mode}"] for k in range(HOLDS)]
+            output = column(stair, f"o{stage}p") - column(stair, f"o{stage}n")
+            error = column(stair, f"s{stage}p") - column(stair, f"s{stage}n")
+            levels, errors = hold_means(rtime, output, error, stops, period, HOLD_CYCLES)
+            if levels[0] > -2 * swing or levels[-1] < 2 * swing:
+                raise MeasureError(f"held levels of integrator {stage} do not span +-{swing} V a side ({mode})")
+            _, secants = secant_gains(levels, errors)
+            gains[(mode, stage)] = 20 * math.log10(centre_gain(levels, errors))
+            swings[(mode, stage)] = 20 * math.log10(min(secants))
             print(f"gain_int{stage}_{mode}_db = {gains[(mode, stage)]:.2f}")
-            print(f"gain_swing_int{stage}_{mode}_db = {20 * math.log10(min(spread)):.2f}")
+            print(f"gain_swing_int{stage}_{mode}_db = {swings[(mode, stage)]:.2f}")
+            print(f"held_low_int{stage}_{mode}_v = {levels[0] / 2:.4f}")
+            print(f"held_high_int{stage}_{mode}_v = {levels[-1] / 2:.4f}")
 
     print(f"gain_db = {worst(gains.values(), 'min'):.2f}")
+    print(f"gain_swing_db = {worst(swings.values(), 'min'):.2f}")
     print(f"pm_deg = {worst([margins[('fast', s)] for s in '12'], 'min'):.2f}")
     print(f"pm_slow_deg = {worst([margins[('slow', s)] for s in '12'], 'min'):.2f}")
     print(f"ugbw_mhz = {worst([crossings[('fast', s)] for s in '12'], 'min') / 1e6:.2f}")
+    print(f"ugbw_slow_mhz = {worst([crossings[('slow', s)] for s in '12'], 'min') / 1e6:.2f}")
 
 
 def bench_cmfb_step(folder):
     params = read_params(os.path.join(folder, "params.txt"))
+    tolerance = params["tolerance"]
     results = []
     for mode in ("fast", "slow"):
         waves = read_wrdata(os.path.join(folder, f"step_{mode}.dat"))
@@ -361,16 +415,25 @@ def bench_cmfb_step(folder):
         step = params[f"step_{mode}"]
 
         # The DACs alternate each cycle, so the common mode is averaged over
-        # pairs of cycles, counted from the first edge after the step.
+        # pairs of cycles, counted from the first edge after the step, and
+        # compared with VCM over the same pair.
         first = int(np.searchsorted(edges, step))
         pairs = edges[first::2]
+        if len(pairs) < MIN_STEP_PAIRS + 1:
+            raise MeasureError(f"only {2 * (len(pairs) - 1)} cycles after the step ({mode})")
+        period = float(np.median(np.diff(edges)))
+        vcm = column(waves, "vcm")
+        reference = cycle_means(time, vcm, pairs)
         worst_stage = []
         for stage in ("1", "2"):
             common = 0.5 * (column(waves, f"o{stage}p") + column(waves, f"o{stage}n"))
-            means = cycle_means(time, common, pairs)
-            cycles = 2 * settle_cycles(means, 0, params["tolerance"])
+            before = window_mean(time, common - vcm, step - 2 * period, step)
+            offset = cycle_means(time, common, pairs) - reference
+            cycles = 2 * settle_cycles(offset, 0.0, tolerance)
             worst_stage.append(cycles)
             print(f"settle_int{stage}_{mode}_cycles = {cycles}")
+            print(f"cm_before_int{stage}_{mode}_mv = {before * 1e3:.3f}")
+            print(f"cm_error_int{stage}_{mode}_mv = {offset[-1] * 1e3:.3f}")
         results.append(worst(worst_stage, "max"))
     print(f"settle_cycles = {worst(results, 'max')}")
 

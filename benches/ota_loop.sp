@@ -1,70 +1,95 @@
-ota_loop: integrator loop gain by injection and OTA gain from a ramp
+ota_loop: integrator loop gain by pulse injection and OTA gain from a staircase
 * ==============================================================================
 * ota_loop.sp                   Integrator loop gain and OTA gain, both stages
 * ==============================================================================
 * Both integrators run with their real loads and clocked CMFBs: integrator1
-* drives R12 into integrator2, which carries DAC2, C0 and the comparator.
+* drives R12 into integrator2, which carries DAC2, C0 and the comparator. The
+* comparator clock is held low for the staircases, where a DC gain needs no
+* decisions.
 
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 
 * ------------------------------------------------------------------------------
-* Run selection
+* Run selection and timing
 * ------------------------------------------------------------------------------
-* mode 0 injects tones while the DACs alternate each cycle, so both integrators
-* stay near mid-scale. mode 1 holds the DACs and ramps one integrator at a
-* time across the output swing, with the other held in reset.
+* mode 0 injects differential pulses at each amplifier input about a static
+* operating point. mode 1 walks each integrator in turn over a staircase of
+* held output levels.
 .param fclk   = 12.8e6
 .param range  = 0
 .param mode   = 0
 .param tclk   = {1/fclk}
-.param f0     = {fclk/64}
 .param tramp  = 1u
-.param tset   = {ceil(2.5u/tclk + 24*range)*tclk}
-.param twin   = {64*tclk}
-.param tpre   = {mode==0 ? 16*tclk : 0}
-.param swing  = 0.31
-.param cfb1   = {9.75p*(1+3*range)}
-.param cfb2   = {11.7p*(1+3*range)}
-.param iramp  = 0.6u
-.param dramp  = {iramp*40k*(1+3*range)}
-* The ramps overshoot the swing, so that it is still crossed with wcs
-* capacitors and resistors, and past the step that C0 couples into integrator2
-* when DAC2 turns.
-.param tup1   = {1.35*swing*cfb1/iramp}
-.param tdn1   = {2*tup1}
-.param t1end  = {mode==0 ? 1 : tset + tup1 + tdn1}
-.param t2on   = {mode==0 ? tset : t1end + 5*tclk}
-.param tup2   = {1.8*swing*cfb2/6.25u}
-.param tdn2   = {2*tup2}
-.param tstop  = {mode==0 ? tset + tpre + twin + tclk : t2on + tup2 + tdn2 + tclk}
-.param tmax   = {mode==0 ? 1/(25*f0*k1_7) : tclk/100}
-.param ainj   = 1m
-* A braced ternary in front of a B-source expression swallows the
-* expression, so the amplitude is a parameter of its own.
-.param ainj_on = {mode==0 ? ainj : 0}
+.param tset   = {ceil(2u/tclk + 6*range)*tclk}
+.param trel   = {ceil(1.2u/tclk)*tclk}
+.param tmax   = {mode==0 ? tclk/200 : tclk/50}
 
 * ------------------------------------------------------------------------------
-* Tone plan
+* Pulse plan, mode 0
 * ------------------------------------------------------------------------------
-* Multiples of f0 = fclk/64. No two tones are a multiple of fclk/2 apart or
-* mirror each other about one, so the clocked circuit cannot fold a tone onto
-* another, and none falls on a clock or DAC line.
-.param k1_0 = 30
-.param k1_1 = 46
-.param k1_2 = 70
-.param k1_3 = 105
-.param k1_4 = 161
-.param k1_5 = 243
-.param k1_6 = 369
-.param k1_7 = 566
-.param k2_0 = 37
-.param k2_1 = 56
-.param k2_2 = 85
-.param k2_3 = 131
-.param k2_4 = 196
-.param k2_5 = 300
-.param k2_6 = 455
+* Both resets open at trel, and the common mode has settled by tset, six
+* cycles later in the slow range. Each integrator gets four pulses with signs
+* + - - +, two cycles apart and at the same clock phase, so that the clocked
+* ripple and a linear drift cancel in their sum. Integrator2 follows once the
+* responses of integrator1 have died out.
+.param tp0    = {tset + 0.1*tclk}
+.param tpw    = 2n
+.param tpe    = 0.5n
+.param ainj   = {mode==0 ? 4m : 0}
+.param tpstop = {tp0 + 16*tclk}
+
+* ------------------------------------------------------------------------------
+* Staircase plan, mode 1
+* ------------------------------------------------------------------------------
+* Held levels of the differential output: -0.72, -0.31, 0, 0.31 and 0.76 V,
+* each held for four cycles, of which the last three are averaged. A move
+* drives 12.5 uA into each summing node, kmove a volt: integrator1 falls with
+* its inputs swapped and rises with DAC1 at zero. Integrator2 goes first, with
+* integrator1 at zero: it holds with DAC2 at one against rbal2 and rises with
+* DAC2 at zero. For its first move, down, integrator1 falls to -0.5 V and
+* returns to zero once integrator2 has reached its lowest level. Integrator2
+* is then reset and integrator1 walks its own staircase. The first move starts
+* six cycles before tset, so that the first hold ends after it. kmove carries
+* the 3% by which the RC of the drawn values exceeds the nominal one at tt.
+.param kmove1 = {1.03*9.75p*(1+3*range)*40k}
+.param kmove2 = {1.03*11.7p*(1+3*range)*40k}
+.param thold  = {4*tclk}
+.param s0 = 0.72
+.param s1 = 0.41
+.param s2 = 0.31
+.param s3 = 0.31
+.param s4 = 0.45
+* integrator1 falls to -0.5 V over tmid from a2_0 and rises back to zero from
+* u1_0 to e2_0; each ramp gives integrator2 half its time of fall
+.param a2_0 = {tset - 6*tclk}
+.param tmid = {0.5*kmove1}
+.param u1_0 = {a2_0 + s0*kmove2}
+.param e2_0 = {u1_0 + tmid}
+.param h2_0 = {e2_0 + thold + tclk}
+.param e2_1 = {h2_0 + s1*kmove2}
+.param h2_1 = {e2_1 + thold}
+.param e2_2 = {h2_1 + s2*kmove2}
+.param h2_2 = {e2_2 + thold}
+.param e2_3 = {h2_2 + s3*kmove2}
+.param h2_3 = {e2_3 + thold}
+.param e2_4 = {h2_3 + s4*kmove2}
+.param h2_4 = {e2_4 + thold}
+* integrator1 moves end at e1_k, holds end at h1_k
+.param a1_0 = {h2_4 + tclk}
+.param e1_0 = {a1_0 + s0*kmove1}
+.param h1_0 = {e1_0 + thold}
+.param e1_1 = {h1_0 + s1*kmove1}
+.param h1_1 = {e1_1 + thold}
+.param e1_2 = {h1_1 + s2*kmove1}
+.param h1_2 = {e1_2 + thold}
+.param e1_3 = {h1_2 + s3*kmove1}
+.param h1_3 = {e1_3 + thold}
+.param e1_4 = {h1_3 + s4*kmove1}
+.param h1_4 = {e1_4 + thold}
+.param tsstop = {h1_4 + tclk}
+.param tstop  = {mode==0 ? tpstop : tsstop}
+.param tedge  = 0.3n
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -93,38 +118,84 @@ vclk   clk_s 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk-1n} {tclk})
 rclk   clk_s clk 50
 
 * ------------------------------------------------------------------------------
-* Input, DAC decisions and resets
+* Time points through each comparator decision
 * ------------------------------------------------------------------------------
-vinp   inp_s 0 pwl(0 0 {tramp} {mode==0 ? 0.55 : 0.8} {tset} {mode==0 ? 0.55 : 0.8}
-+             {tset+1n} {mode==0 ? 0.55 : 0.8+dramp} {tset+tup1} {mode==0 ? 0.55 : 0.8+dramp}
-+             {tset+tup1+1n} {mode==0 ? 0.55 : 0.8-dramp})
+* The StrongARM and the SR latch regenerate within 3 ns of each rising edge,
+* and the kit's PSP103 has no voltage limiting, so a step across a decision
+* can leave Newton at a wrong solution. These sources drive nothing; their
+* corners put a time point every 100 ps from the edge to 3.1 ns after it.
+* The comparator clock is held low in mode 1, where they start past the end.
+.param tdp = {mode==0 ? 0.5*tclk : tstop + 1u}
+vtp0   tp0 0 pulse(0 1 {tdp + 0.0n} 0.1n 0.1n 0.1n {tclk})
+vtp1   tp1 0 pulse(0 1 {tdp + 0.4n} 0.1n 0.1n 0.1n {tclk})
+vtp2   tp2 0 pulse(0 1 {tdp + 0.8n} 0.1n 0.1n 0.1n {tclk})
+vtp3   tp3 0 pulse(0 1 {tdp + 1.2n} 0.1n 0.1n 0.1n {tclk})
+vtp4   tp4 0 pulse(0 1 {tdp + 1.6n} 0.1n 0.1n 0.1n {tclk})
+vtp5   tp5 0 pulse(0 1 {tdp + 2.0n} 0.1n 0.1n 0.1n {tclk})
+vtp6   tp6 0 pulse(0 1 {tdp + 2.4n} 0.1n 0.1n 0.1n {tclk})
+vtp7   tp7 0 pulse(0 1 {tdp + 2.8n} 0.1n 0.1n 0.1n {tclk})
+
+* ------------------------------------------------------------------------------
+* Input and integrator1 moves
+* ------------------------------------------------------------------------------
+* The input sits 0.25 V above and below VCM and DAC1 holds a one, so the two
+* currents into each summing node cancel. Swapping the inputs moves the output
+* down; setting DAC1 to zero moves it up.
+.param swap = {mode==0 ? 0 : 0.5}
+vinp   inp_s 0 pwl(0 0 {tramp} 0.8 {a2_0} 0.8 {a2_0+tedge} {0.8-swap} {a2_0+tmid} {0.8-swap} {a2_0+tmid+tedge} 0.8
++  {a1_0} 0.8 {a1_0+tedge} {0.8-swap} {e1_0} {0.8-swap} {e1_0+tedge} 0.8)
 rinp   inp_s inp 50
-vinn   inn_s 0 pwl(0 0 {tramp} {mode==0 ? 0.55 : 0.3} {tset} {mode==0 ? 0.55 : 0.3}
-+             {tset+1n} {mode==0 ? 0.55 : 0.3-dramp} {tset+tup1} {mode==0 ? 0.55 : 0.3-dramp}
-+             {tset+tup1+1n} {mode==0 ? 0.55 : 0.3+dramp})
+vinn   inn_s 0 pwl(0 0 {tramp} 0.3 {a2_0} 0.3 {a2_0+tedge} {0.3+swap} {a2_0+tmid} {0.3+swap} {a2_0+tmid+tedge} 0.3
++  {a1_0} 0.3 {a1_0+tedge} {0.3+swap} {e1_0} {0.3+swap} {e1_0+tedge} 0.3)
 rinn   inn_s inn 50
 
 .include $ROOT/benches/pads.inc
 
-* Alternating decisions for mode 0, held ones for mode 1, chosen by resistance
-vbalt  balt 0 pulse(0 {vddd} {0.75*tclk} 0.3n 0.3n {tclk-0.3n} {2*tclk})
-vbaltb baltb 0 pulse({vddd} 0 {0.75*tclk} 0.3n 0.3n {tclk-0.3n} {2*tclk})
-vbone  bone 0 pwl(0 0 {tramp} {vddd})
-vbzero bzero 0 0
-vb2    b2s 0 pwl(0 0 {t2on+tup2} 0 {t2on+tup2+0.3n} {vddd})
-vb2b   b2bs 0 pwl(0 0 {tramp} {vddd} {t2on+tup2} {vddd} {t2on+tup2+0.3n} 0)
-rb1a   balt  bit1  {mode==0 ? 50 : 1g}
-rb1b   bone  bit1  {mode==0 ? 1g : 50}
-rb1c   baltb bit1b {mode==0 ? 50 : 1g}
-rb1d   bzero bit1b {mode==0 ? 1g : 50}
-rb2a   balt  bit2  {mode==0 ? 50 : 1g}
-rb2b   b2s   bit2  {mode==0 ? 1g : 50}
-rb2c   baltb bit2b {mode==0 ? 50 : 1g}
-rb2d   b2bs  bit2b {mode==0 ? 1g : 50}
+* ------------------------------------------------------------------------------
+* DAC decisions
+* ------------------------------------------------------------------------------
+* Both DACs hold a one, so that no DAC edge kicks the summing nodes while a
+* pulse is read. In mode 1 they drop to zero for the up moves of the
+* staircases.
+.param bmove  = {mode==0 ? vddd : 0}
+.param bmoveb = {mode==0 ? 0 : vddd}
+vb1    b1s 0 pwl(0 0 {tramp} {vddd}
++  {u1_0} {vddd} {u1_0+tedge} {bmove} {e2_0} {bmove} {e2_0+tedge} {vddd}
++  {h1_0} {vddd} {h1_0+tedge} {bmove} {e1_1} {bmove} {e1_1+tedge} {vddd}
++  {h1_1} {vddd} {h1_1+tedge} {bmove} {e1_2} {bmove} {e1_2+tedge} {vddd}
++  {h1_2} {vddd} {h1_2+tedge} {bmove} {e1_3} {bmove} {e1_3+tedge} {vddd}
++  {h1_3} {vddd} {h1_3+tedge} {bmove} {e1_4} {bmove} {e1_4+tedge} {vddd})
+vb1b   b1bs 0 pwl(0 0 {tramp} 0
++  {u1_0} 0 {u1_0+tedge} {bmoveb} {e2_0} {bmoveb} {e2_0+tedge} 0
++  {h1_0} 0 {h1_0+tedge} {bmoveb} {e1_1} {bmoveb} {e1_1+tedge} 0
++  {h1_1} 0 {h1_1+tedge} {bmoveb} {e1_2} {bmoveb} {e1_2+tedge} 0
++  {h1_2} 0 {h1_2+tedge} {bmoveb} {e1_3} {bmoveb} {e1_3+tedge} 0
++  {h1_3} 0 {h1_3+tedge} {bmoveb} {e1_4} {bmoveb} {e1_4+tedge} 0)
+rb1    b1s  bit1  50
+rb1b   b1bs bit1b 50
 
-vrst1  rst1_s 0 pwl(0 {vddd} {tset} {vddd} {tset+1n} 0 {t1end} 0 {t1end+1n} {vddd})
+vb2    b2s 0 pwl(0 0 {tramp} {vddd}
++  {h2_0} {vddd} {h2_0+tedge} {bmove} {e2_1} {bmove} {e2_1+tedge} {vddd}
++  {h2_1} {vddd} {h2_1+tedge} {bmove} {e2_2} {bmove} {e2_2+tedge} {vddd}
++  {h2_2} {vddd} {h2_2+tedge} {bmove} {e2_3} {bmove} {e2_3+tedge} {vddd}
++  {h2_3} {vddd} {h2_3+tedge} {bmove} {e2_4} {bmove} {e2_4+tedge} {vddd})
+vb2b   b2bs 0 pwl(0 0 {tramp} 0
++  {h2_0} 0 {h2_0+tedge} {bmoveb} {e2_1} {bmoveb} {e2_1+tedge} 0
++  {h2_1} 0 {h2_1+tedge} {bmoveb} {e2_2} {bmoveb} {e2_2+tedge} 0
++  {h2_2} 0 {h2_2+tedge} {bmoveb} {e2_3} {bmoveb} {e2_3+tedge} 0
++  {h2_3} 0 {h2_3+tedge} {bmoveb} {e2_4} {bmoveb} {e2_4+tedge} 0)
+rb2    b2s   bit2  50
+rb2b   b2bs  bit2b 50
+
+* ------------------------------------------------------------------------------
+* Resets
+* ------------------------------------------------------------------------------
+* Both integrators leave reset at trel. Integrator2 returns to reset at the end
+* of its staircase in mode 1.
+.param r2on = {mode==0 ? tstop + 1u : h2_4}
+vrst1  rst1_s 0 pwl(0 {vddd} {trel-1n} {vddd} {trel} 0)
 rrst1  rst1_s rst1 1k
-vrst2  rst2_s 0 pwl(0 {vddd} {t2on} {vddd} {t2on+1n} 0)
+vrst2  rst2_s 0 pwl(0 {vddd} {trel-1n} {vddd} {trel} 0 {r2on} 0 {r2on+1n} {vddd})
 rrst2  rst2_s rst2 1k
 
 * ------------------------------------------------------------------------------
@@ -136,84 +207,98 @@ xint1  inp inn o1p o1n s1p s1n g1p g1n bit1 bit1b vrefp vrefn vcm vbn vbnc vbref
 +      rng rngb rst1 p1 p1b p2 p2b vdda vssa integrator1
 xint2  o1p o1n o2p o2n s2p s2n g2p g2n bit2 bit2b vrefp vrefn vcm vbn vbnc vbref
 +      rng rngb rst2 p1 p1b p2 p2b vdda vssa integrator2
-xcmp   o2p o2n ck setb rstb vddd vssa strongarm
+xcmp   o2p o2n ckc setb rstb vddd vssa strongarm
+rckc   ck  ckc {mode==0 ? 1 : 1g}
+rckl   ckc 0   {mode==0 ? 1g : 1}
 xsr    setb rstb q qb vddd vssa sr_latch
 
-binj1p g1p s1p v = ainj_on*(sin(2*pi*f0*k1_0*time) + sin(2*pi*f0*k1_1*time) + sin(2*pi*f0*k1_2*time) + sin(2*pi*f0*k1_3*time) + sin(2*pi*f0*k1_4*time) + sin(2*pi*f0*k1_5*time) + sin(2*pi*f0*k1_6*time) + sin(2*pi*f0*k1_7*time))
-binj1n g1n s1n v = -ainj_on*(sin(2*pi*f0*k1_0*time) + sin(2*pi*f0*k1_1*time) + sin(2*pi*f0*k1_2*time) + sin(2*pi*f0*k1_3*time) + sin(2*pi*f0*k1_4*time) + sin(2*pi*f0*k1_5*time) + sin(2*pi*f0*k1_6*time) + sin(2*pi*f0*k1_7*time))
-binj2p g2p s2p v = ainj_on*(sin(2*pi*f0*k2_0*time) + sin(2*pi*f0*k2_1*time) + sin(2*pi*f0*k2_2*time) + sin(2*pi*f0*k2_3*time) + sin(2*pi*f0*k2_4*time) + sin(2*pi*f0*k2_5*time) + sin(2*pi*f0*k2_6*time))
-binj2n g2n s2n v = -ainj_on*(sin(2*pi*f0*k2_0*time) + sin(2*pi*f0*k2_1*time) + sin(2*pi*f0*k2_2*time) + sin(2*pi*f0*k2_3*time) + sin(2*pi*f0*k2_4*time) + sin(2*pi*f0*k2_5*time) + sin(2*pi*f0*k2_6*time))
+* rbal2 cancels the current of the held DAC2, as a second leg of the opposite
+* decision would. It is drawn as Rd2, so the two match at every corner.
+xrbal2p vrefp s2p vssa rsil w=0.5u l=2970u b=0
+xrbal2n vrefn s2n vssa rsil w=0.5u l=2970u b=0
+
+* mode 0 only: a slow DC loop across each integrating capacitor holds both
+* outputs near mid-scale, and at the lowest crossing (5 MHz, 39 pF) it is 50
+* times the capacitor's impedance.
+rdc1p  o1n s1p {mode==0 ? 40k : 1t}
+rdc1n  o1p s1n {mode==0 ? 40k : 1t}
+rdc2p  o2n s2p {mode==0 ? 40k : 1t}
+rdc2n  o2p s2n {mode==0 ? 40k : 1t}
+
+* Pulses: integrator1 at cycles 0, 2, 4, 6, integrator2 at 8, 10, 12, 14
+.param pr = {tp0}
+vinj1p g1p s1p pwl(0 0
++  {pr+0*tclk} 0 {pr+0*tclk+tpe} {ainj} {pr+0*tclk+tpe+tpw} {ainj} {pr+0*tclk+2*tpe+tpw} 0
++  {pr+2*tclk} 0 {pr+2*tclk+tpe} {-ainj} {pr+2*tclk+tpe+tpw} {-ainj} {pr+2*tclk+2*tpe+tpw} 0
++  {pr+4*tclk} 0 {pr+4*tclk+tpe} {-ainj} {pr+4*tclk+tpe+tpw} {-ainj} {pr+4*tclk+2*tpe+tpw} 0
++  {pr+6*tclk} 0 {pr+6*tclk+tpe} {ainj} {pr+6*tclk+tpe+tpw} {ainj} {pr+6*tclk+2*tpe+tpw} 0)
+vinj1n s1n g1n pwl(0 0
++  {pr+0*tclk} 0 {pr+0*tclk+tpe} {ainj} {pr+0*tclk+tpe+tpw} {ainj} {pr+0*tclk+2*tpe+tpw} 0
++  {pr+2*tclk} 0 {pr+2*tclk+tpe} {-ainj} {pr+2*tclk+tpe+tpw} {-ainj} {pr+2*tclk+2*tpe+tpw} 0
++  {pr+4*tclk} 0 {pr+4*tclk+tpe} {-ainj} {pr+4*tclk+tpe+tpw} {-ainj} {pr+4*tclk+2*tpe+tpw} 0
++  {pr+6*tclk} 0 {pr+6*tclk+tpe} {ainj} {pr+6*tclk+tpe+tpw} {ainj} {pr+6*tclk+2*tpe+tpw} 0)
+vinj2p g2p s2p pwl(0 0
++  {pr+8*tclk} 0 {pr+8*tclk+tpe} {ainj} {pr+8*tclk+tpe+tpw} {ainj} {pr+8*tclk+2*tpe+tpw} 0
++  {pr+10*tclk} 0 {pr+10*tclk+tpe} {-ainj} {pr+10*tclk+tpe+tpw} {-ainj} {pr+10*tclk+2*tpe+tpw} 0
++  {pr+12*tclk} 0 {pr+12*tclk+tpe} {-ainj} {pr+12*tclk+tpe+tpw} {-ainj} {pr+12*tclk+2*tpe+tpw} 0
++  {pr+14*tclk} 0 {pr+14*tclk+tpe} {ainj} {pr+14*tclk+tpe+tpw} {ainj} {pr+14*tclk+2*tpe+tpw} 0)
+vinj2n s2n g2n pwl(0 0
++  {pr+8*tclk} 0 {pr+8*tclk+tpe} {ainj} {pr+8*tclk+tpe+tpw} {ainj} {pr+8*tclk+2*tpe+tpw} 0
++  {pr+10*tclk} 0 {pr+10*tclk+tpe} {-ainj} {pr+10*tclk+tpe+tpw} {-ainj} {pr+10*tclk+2*tpe+tpw} 0
++  {pr+12*tclk} 0 {pr+12*tclk+tpe} {-ainj} {pr+12*tclk+tpe+tpw} {-ainj} {pr+12*tclk+2*tpe+tpw} 0
++  {pr+14*tclk} 0 {pr+14*tclk+tpe} {ainj} {pr+14*tclk+tpe+tpw} {ainj} {pr+14*tclk+2*tpe+tpw} 0)
 
 .csparam tstop = {tstop}
 .csparam tclk  = {tclk}
 .csparam tmax  = {tmax}
-.csparam f0    = {f0}
-.csparam wst   = {tset+tpre}
-.csparam wsp   = {tset+tpre+twin}
-.csparam r1st  = {tset+tup1}
-.csparam r1sp  = {tset+tup1+tdn1}
-.csparam r2st  = {t2on+tup2}
-.csparam r2sp  = {t2on+tup2+tdn2}
-.csparam k1_0 = {k1_0}
-.csparam k1_1 = {k1_1}
-.csparam k1_2 = {k1_2}
-.csparam k1_3 = {k1_3}
-.csparam k1_4 = {k1_4}
-.csparam k1_5 = {k1_5}
-.csparam k1_6 = {k1_6}
-.csparam k1_7 = {k1_7}
-.csparam k2_0 = {k2_0}
-.csparam k2_1 = {k2_1}
-.csparam k2_2 = {k2_2}
-.csparam k2_3 = {k2_3}
-.csparam k2_4 = {k2_4}
-.csparam k2_5 = {k2_5}
-.csparam k2_6 = {k2_6}
+.csparam tp0   = {tp0}
+.csparam h1_0 = {h1_0}
+.csparam h1_1 = {h1_1}
+.csparam h1_2 = {h1_2}
+.csparam h1_3 = {h1_3}
+.csparam h1_4 = {h1_4}
+.csparam h2_0 = {h2_0}
+.csparam h2_1 = {h2_1}
+.csparam h2_2 = {h2_2}
+.csparam h2_3 = {h2_3}
+.csparam h2_4 = {h2_4}
 
 .options method=gear reltol=1e-4 abstol=1e-10 klu
 .save v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n)
-+     v(o1p) v(o1n) v(o2p) v(o2n) v(xint1.cmfb) v(xint2.cmfb)
++     v(o1p) v(o1n) v(o2p) v(o2n) v(xint1.cmfb) v(xint2.cmfb) v(clk)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 echo "vcm 0.55" > params.txt
 echo "swing 0.31" >> params.txt
-echo "tone1_0 $&k1_0" >> params.txt
-echo "tone1_1 $&k1_1" >> params.txt
-echo "tone1_2 $&k1_2" >> params.txt
-echo "tone1_3 $&k1_3" >> params.txt
-echo "tone1_4 $&k1_4" >> params.txt
-echo "tone1_5 $&k1_5" >> params.txt
-echo "tone1_6 $&k1_6" >> params.txt
-echo "tone1_7 $&k1_7" >> params.txt
-echo "tone2_0 $&k2_0" >> params.txt
-echo "tone2_1 $&k2_1" >> params.txt
-echo "tone2_2 $&k2_2" >> params.txt
-echo "tone2_3 $&k2_3" >> params.txt
-echo "tone2_4 $&k2_4" >> params.txt
-echo "tone2_5 $&k2_5" >> params.txt
-echo "tone2_6 $&k2_6" >> params.txt
 
-* fast range, tones then ramps
+* fast range: pulses, then the staircases
 tran 0.1n $&tstop 0 $&tmax
 let cmfb1 = v(xint1.cmfb)
 let cmfb2 = v(xint2.cmfb)
-wrdata tones_fast.dat v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n) cmfb1 cmfb2
-echo "f0_fast $&f0" >> params.txt
-echo "win_start_fast $&wst" >> params.txt
-echo "win_stop_fast $&wsp" >> params.txt
+wrdata pulses_fast.dat v(clk) v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n) cmfb1 cmfb2
+echo "clock_fast $&tclk" >> params.txt
+echo "pulse_fast $&tp0" >> params.txt
+rusage time trantime totiter traniter tranpoints accept rejected
 destroy all
 alterparam mode = 1
 reset
 tran 0.1n $&tstop 0 $&tmax
-wrdata ramp_fast.dat v(s1p) v(s1n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n)
-echo "ramp1_start_fast $&r1st" >> params.txt
-echo "clock_fast $&tclk" >> params.txt
-echo "ramp1_stop_fast $&r1sp" >> params.txt
-echo "ramp2_start_fast $&r2st" >> params.txt
-echo "ramp2_stop_fast $&r2sp" >> params.txt
+wrdata stair_fast.dat v(clk) v(s1p) v(s1n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n)
+echo "hold1_0_fast $&h1_0" >> params.txt
+echo "hold1_1_fast $&h1_1" >> params.txt
+echo "hold1_2_fast $&h1_2" >> params.txt
+echo "hold1_3_fast $&h1_3" >> params.txt
+echo "hold1_4_fast $&h1_4" >> params.txt
+echo "hold2_0_fast $&h2_0" >> params.txt
+echo "hold2_1_fast $&h2_1" >> params.txt
+echo "hold2_2_fast $&h2_2" >> params.txt
+echo "hold2_3_fast $&h2_3" >> params.txt
+echo "hold2_4_fast $&h2_4" >> params.txt
+rusage time trantime totiter traniter tranpoints accept rejected
 destroy all
 
 * slow range
@@ -224,20 +309,25 @@ reset
 tran 0.4n $&tstop 0 $&tmax
 let cmfb1 = v(xint1.cmfb)
 let cmfb2 = v(xint2.cmfb)
-wrdata tones_slow.dat v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n) cmfb1 cmfb2
-echo "f0_slow $&f0" >> params.txt
-echo "win_start_slow $&wst" >> params.txt
-echo "win_stop_slow $&wsp" >> params.txt
+wrdata pulses_slow.dat v(clk) v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n) cmfb1 cmfb2
+echo "clock_slow $&tclk" >> params.txt
+echo "pulse_slow $&tp0" >> params.txt
+rusage time trantime totiter traniter tranpoints accept rejected
 destroy all
 alterparam mode = 1
 reset
 tran 0.4n $&tstop 0 $&tmax
-wrdata ramp_slow.dat v(s1p) v(s1n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n)
-echo "ramp1_start_slow $&r1st" >> params.txt
-echo "clock_slow $&tclk" >> params.txt
-echo "ramp1_stop_slow $&r1sp" >> params.txt
-echo "ramp2_start_slow $&r2st" >> params.txt
-echo "ramp2_stop_slow $&r2sp" >> params.txt
-rusage totcputime
+wrdata stair_slow.dat v(clk) v(s1p) v(s1n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n)
+echo "hold1_0_slow $&h1_0" >> params.txt
+echo "hold1_1_slow $&h1_1" >> params.txt
+echo "hold1_2_slow $&h1_2" >> params.txt
+echo "hold1_3_slow $&h1_3" >> params.txt
+echo "hold1_4_slow $&h1_4" >> params.txt
+echo "hold2_0_slow $&h2_0" >> params.txt
+echo "hold2_1_slow $&h2_1" >> params.txt
+echo "hold2_2_slow $&h2_2" >> params.txt
+echo "hold2_3_slow $&h2_3" >> params.txt
+echo "hold2_4_slow $&h2_4" >> params.txt
+rusage time trantime totiter traniter tranpoints accept rejected
 .endc
 .end
