@@ -9,6 +9,7 @@
 * SUM and GATE are one net in the modulator. They are separate ports so that a
 * testbench can open the loop at the amplifier input, where the gate is the high
 * impedance side.
+* VBNC stays a port for the top cell, though the amplifier no longer uses it.
 xota  GATEP GATEN OUTP OUTN cmfb VBN RANGE RANGEB VDDA VSSA ota
 xcmfb OUTP OUTN cmfb VCM VBREF P1 P1B P2 P2B VDDA VSSA cmfb
 

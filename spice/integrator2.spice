@@ -7,6 +7,7 @@
 * Amplifier and common-mode loop
 * ------------------------------------------------------------------------------
 * SUM and GATE are one net in the modulator, as in integrator1.
+* VBNC stays a port for the top cell, though the amplifier no longer uses it.
 xota  GATEP GATEN OUTP OUTN cmfb VBN RANGE RANGEB VDDA VSSA ota
 xcmfb OUTP OUTN cmfb VCM VBREF P1 P1B P2 P2B VDDA VSSA cmfb
 
