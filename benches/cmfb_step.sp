@@ -5,9 +5,9 @@ cmfb_step: output common-mode settling after a 100 mV step of VCM
 * Both integrators run with their real loads and the DACs alternating each
 * cycle, so the outputs stay near mid-scale while the common mode moves. VCM
 * steps up: the DAC kicks through C0 raise the common mode of integrator2 in
-* the slow range by up to 8 mV, and the static error of the CMFB falls by about
-* 4 mV for each 100 mV that the common mode rises, so a step up keeps both
-* integrators furthest inside the band.
+* the slow range by up to 10 mV, and the static error of the CMFB falls by
+* about 4 mV for each 100 mV that the common mode rises, so on a step up the
+* two partly cancel.
 
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice

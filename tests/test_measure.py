@@ -2,7 +2,6 @@
 # test_measure.py               Known-answer tests of the bench measurements
 # ==============================================================================
 
-import math
 import os
 
 import numpy as np
