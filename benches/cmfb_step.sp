@@ -81,9 +81,9 @@ rbitb  bitb_s bitb 50
 vrst   rst_s 0 pwl(0 {vddd} {tramp+0.5u} {vddd} {tramp+0.5u+1n} 0)
 rrst   rst_s rst 1k
 
-xint1  inp inn o1p o1n s1p s1n s1p s1n bit bitb vrefp vrefn vcm vbn vbnc vbref
+xint1  inp inn o1p o1n s1p s1n s1p s1n bit bitb vrefp vrefn vcm vbn vbref
 +      rng rngb rst p1 p1b p2 p2b vdda vssa integrator1
-xint2  o1p o1n o2p o2n s2p s2n s2p s2n bit bitb vrefp vrefn vcm vbn vbnc vbref
+xint2  o1p o1n o2p o2n s2p s2n s2p s2n bit bitb vrefp vrefn vcm vbn vbref
 +      rng rngb rst p1 p1b p2 p2b vdda vssa integrator2
 xcmp   o2p o2n ck setb rstb vddd vssa strongarm
 xsr    setb rstb q qb vddd vssa sr_latch

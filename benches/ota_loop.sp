@@ -203,9 +203,9 @@ rrst2  rst2_s rst2 1k
 * ------------------------------------------------------------------------------
 * The injection sits between each summing node and its OTA gate, where the gate
 * is the high impedance side, so T = -V(s)/V(g) holds without a second run.
-xint1  inp inn o1p o1n s1p s1n g1p g1n bit1 bit1b vrefp vrefn vcm vbn vbnc vbref
+xint1  inp inn o1p o1n s1p s1n g1p g1n bit1 bit1b vrefp vrefn vcm vbn vbref
 +      rng rngb rst1 p1 p1b p2 p2b vdda vssa integrator1
-xint2  o1p o1n o2p o2n s2p s2n g2p g2n bit2 bit2b vrefp vrefn vcm vbn vbnc vbref
+xint2  o1p o1n o2p o2n s2p s2n g2p g2n bit2 bit2b vrefp vrefn vcm vbn vbref
 +      rng rngb rst2 p1 p1b p2 p2b vdda vssa integrator2
 xcmp   o2p o2n ckc setb rstb vddd vssa strongarm
 rckc   ck  ckc {mode==0 ? 1 : 1g}

@@ -1,7 +1,7 @@
 * ==============================================================================
 * integrator1.spice             First integrator, input and DAC1 resistors
 * ==============================================================================
-.subckt integrator1 VINP VINN OUTP OUTN SUMP SUMN GATEP GATEN BIT BITB VREFP VREFN VCM VBN VBNC VBREF RANGE RANGEB RESET P1 P1B P2 P2B VDDA VSSA
+.subckt integrator1 VINP VINN OUTP OUTN SUMP SUMN GATEP GATEN BIT BITB VREFP VREFN VCM VBN VBREF RANGE RANGEB RESET P1 P1B P2 P2B VDDA VSSA
 
 * ------------------------------------------------------------------------------
 * Amplifier and common-mode loop
@@ -9,7 +9,6 @@
 * SUM and GATE are one net in the modulator. They are separate ports so that a
 * testbench can open the loop at the amplifier input, where the gate is the high
 * impedance side.
-* VBNC stays a port for the top cell, though the amplifier no longer uses it.
 xota  GATEP GATEN OUTP OUTN cmfb VBN RANGE RANGEB VDDA VSSA ota
 xcmfb OUTP OUTN cmfb VCM VBREF P1 P1B P2 P2B VDDA VSSA cmfb
 
@@ -63,12 +62,11 @@ xmrstnp SUMN RESETB OUTP VDDA sg13_lv_pmos w=80u l=0.13u ng=8 as=14.5p ad=11.6p 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* Dropped once the block is drawn and extracted.
+* Each is dropped once the block at that port is drawn and extracted. The DAC
+* nodes carry none, because the DAC switches are simulated from their layout.
 cwop  OUTP  VSSA 60f
 cwon  OUTN  VSSA 60f
 cwsp  SUMP  VSSA 25f
 cwsn  SUMN  VSSA 25f
-cwdp  dacp  VSSA 20f
-cwdn  dacn  VSSA 20f
 
 .ends integrator1

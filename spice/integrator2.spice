@@ -1,13 +1,12 @@
 * ==============================================================================
 * integrator2.spice             Second integrator with the C0 direct path
 * ==============================================================================
-.subckt integrator2 VINP VINN OUTP OUTN SUMP SUMN GATEP GATEN BIT BITB VREFP VREFN VCM VBN VBNC VBREF RANGE RANGEB RESET P1 P1B P2 P2B VDDA VSSA
+.subckt integrator2 VINP VINN OUTP OUTN SUMP SUMN GATEP GATEN BIT BITB VREFP VREFN VCM VBN VBREF RANGE RANGEB RESET P1 P1B P2 P2B VDDA VSSA
 
 * ------------------------------------------------------------------------------
 * Amplifier and common-mode loop
 * ------------------------------------------------------------------------------
 * SUM and GATE are one net in the modulator, as in integrator1.
-* VBNC stays a port for the top cell, though the amplifier no longer uses it.
 xota  GATEP GATEN OUTP OUTN cmfb VBN RANGE RANGEB VDDA VSSA ota
 xcmfb OUTP OUTN cmfb VCM VBREF P1 P1B P2 P2B VDDA VSSA cmfb
 
@@ -67,12 +66,11 @@ xmrstnp SUMN RESETB OUTP VDDA sg13_lv_pmos w=80u l=0.13u ng=8 as=14.5p ad=11.6p 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* Dropped once the block is drawn and extracted.
+* Each is dropped once the block at that port is drawn and extracted. The DAC
+* nodes carry none, because the DAC switches are simulated from their layout.
 cwop  OUTP  VSSA 60f
 cwon  OUTN  VSSA 60f
 cwsp  SUMP  VSSA 25f
 cwsn  SUMN  VSSA 25f
-cwdp  dacp  VSSA 20f
-cwdn  dacn  VSSA 20f
 
 .ends integrator2

@@ -16,9 +16,9 @@ xmrgp  rslowb rslow VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p p
 * ------------------------------------------------------------------------------
 * Loop filter
 * ------------------------------------------------------------------------------
-xint1  INP INN o1p o1n s1p s1n s1p s1n bit bitb VREFP VREFN VCM vbn vbnc vbref
+xint1  INP INN o1p o1n s1p s1n s1p s1n bit bitb VREFP VREFN VCM vbn vbref
 +      rslow rslowb intrst p1 p1b p2 p2b VDDA VSSA integrator1
-xint2  o1p o1n o2p o2n s2p s2n s2p s2n bit bitb VREFP VREFN VCM vbn vbnc vbref
+xint2  o1p o1n o2p o2n s2p s2n s2p s2n bit bitb VREFP VREFN VCM vbn vbref
 +      rslow rslowb intrst p1 p1b p2 p2b VDDA VSSA integrator2
 
 * ------------------------------------------------------------------------------
