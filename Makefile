@@ -81,6 +81,31 @@ layout-png: $(LAYOUTS)
 	done
 
 # ------------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ------------------------------------------------------------------------------
+# One rule a bench, each running its corners in turn, because runs of one bench
+# share a folder. make -j4 crossings runs the benches side by side.
+
+CROSS_CORNERS_ota_loop    := ss_typ_cold ff_typ_hot_low ss_bcs_cold ff_wcs_hot
+CROSS_CORNERS_cmfb_step   := ss_typ_cold ff_typ_hot_low
+CROSS_CORNERS_startup     := ss_typ_cold ff_typ_hot_low
+CROSS_CORNERS_dac_switch  := ss_typ_cold ff_typ_hot_low
+CROSS_CORNERS_loop_fast   := ss_bcs_cold ff_wcs_hot
+CROSS_CORNERS_retime_hold := ss_typ_cold ff_typ_hot_low ff_fast_cold
+CROSS_BENCHES := ota_loop cmfb_step startup dac_switch loop_fast retime_hold
+
+.PHONY: crossings $(CROSS_BENCHES:%=crossing-%)
+crossings: $(CROSS_BENCHES:%=crossing-%)
+
+$(CROSS_BENCHES:%=crossing-%): crossing-%: netlist rtl
+	@mkdir -p build/crossings
+	for corner in $(CROSS_CORNERS_$*); do \
+	    signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 \
+	        > build/crossings/$*.$$corner.log 2>&1; \
+	    echo "$* $$corner: exit $$?"; \
+	done
+
+# ------------------------------------------------------------------------------
 # Set-up, tests and the main job
 # ------------------------------------------------------------------------------
 

@@ -600,9 +600,54 @@ def bench_startup(folder):
     print(f"headroom_v = {worst(headrooms, 'min'):.4f}")
 
 
+# ------------------------------------------------------------------------------
+# Retiming latch hold
+# ------------------------------------------------------------------------------
+
+def hold_margins(rises, closes, changes):
+    """Time from the closing of the retiming latch to the first change of its
+    input, after each rising clock edge. Every cycle must carry a change,
+    because the bench flips the decision every cycle."""
+    margins = []
+    for rise, following in zip(rises, list(rises[1:]) + [np.inf]):
+        close = closes[(closes > rise) & (closes < following)]
+        change = changes[(changes > rise) & (changes < following)]
+        if close.size == 0 or change.size == 0:
+            raise MeasureError(f"no latch closing or decision change after the edge at {rise * 1e9:.2f} ns")
+        margins.append(float(change[0] - close[0]))
+    return np.array(margins)
+
+
+def bench_retime_hold(folder, window=3e-9):
+    waves = read_wrdata(os.path.join(folder, "hold.dat"))
+    params = read_params(os.path.join(folder, "params.txt"))
+    time = column(waves, "time")
+    threshold = 0.5 * params["vddd"]
+    clock = column(waves, "ck")
+    start = params["window_start"]
+
+    rises = rising_edges(time, clock, threshold)
+    rises = rises[rises > start]
+    if len(rises) < 4:
+        raise MeasureError("fewer than four rising edges in the window")
+    closes = falling_crossings(time, column(waves, "clkb"), threshold)
+    changes = crossings(time, column(waves, "q"), threshold)
+    margins = hold_margins(rises[:-1], closes, changes)
+
+    falls = falling_crossings(time, clock, threshold)
+    bits = crossings(time, column(waves, "bit"), threshold)
+    bits = bits[bits > start]
+    if bits.size == 0:
+        raise MeasureError("the retiming latch output never switched")
+    print(f"hold_cycles = {len(margins)}")
+    print(f"hold_margin_ps = {np.min(margins) * 1e12:.1f}")
+    print(f"bit_edges_outside = {edges_outside(bits, falls, window)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from a bench's waveforms")
-    parser.add_argument("bench", choices=["loop", "loop_checks", "ota_loop", "cmfb_step", "startup"])
+    parser.add_argument("bench", choices=["loop", "loop_checks", "ota_loop", "cmfb_step", "startup",
+                                          "retime_hold"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--preroll", type=int, default=None,
                         help="cycles skipped after bs_valid (default: from params.txt)")
@@ -616,6 +661,8 @@ def main(argv=None):
             bench_ota_loop(args.folder)
         elif args.bench == "cmfb_step":
             bench_cmfb_step(args.folder)
+        elif args.bench == "retime_hold":
+            bench_retime_hold(args.folder)
         else:
             bench_startup(args.folder)
     except (MeasureError, KeyError) as error:

@@ -5,17 +5,17 @@
 1 Failures
 ==========
 
-Each failure below gives the run where it was met, its cause and the fix.
+Each failure below gives the run where it was met, its cause and the fix. Runs are schematic runs through ``signoff sim`` unless the text says otherwise.
 
 1.1 OTA gain short of 60 dB
 ---------------------------
 
-The first two-stage OTA gives 47 to 55 dB of DC gain in scratch integrators with ideal resistors and capacitors (tt and ss_cold). The kit's NMOS reaches a gm/gds of only 25 to 45 even at 1 to 4 um length, and the 20 kOhm R12 load caps the first integrator's second stage. The planned fix is a cascoded input pair with its gate referenced to the tail, and a cascoded stage-two sink on a separate low-voltage bias. It has not been tried yet.
+The first two-stage OTA gave 47 to 55 dB of DC gain, because the kit's NMOS reaches a gm/gds of only 25 to 45 even at 1 to 4 um length and the 20 kOhm R12 load caps the first integrator's second stage. A cascoded input pair (attempt two) reached the gain but slowed the stage-one common-mode loop. The amplifier of attempt three keeps the cascoded pair and senses the stage-one common mode at transistor gates, and ota_loop gives 67.5, 68.5 and 64.3 dB at tt, ss_cold and ff_hot. The attempts are recorded in Attempts on the OTA gain row.
 
 1.2 Loop benches past their time-out
 ------------------------------------
 
-The first loop_fast run at tt (schematic) did not finish in 30 minutes, and ota_loop and cmfb_step did not finish in 20. Each of the 70 capacitor units carried its own range T-switch of seven transistors, which made 490 of the roughly 1100 transistors in the loop, and the decks forced a 0.2 ns step at a relative tolerance of 1e-4. The capacitor bank now takes a units parameter, and its devices are multiplied by it (m on the kit's own capacitor and MOS devices), so each bank side is one instance. The reset chain of dsm_ctrl was cut from eight flip-flops to six by letting the synchroniser count towards the four reset cycles. The loop decks take their maximum step as Ts/16. A 3 us window of the fast loop then ran in 127 s in place of 267 s.
+The first loop_fast run at tt did not finish in 30 minutes, and ota_loop and cmfb_step did not finish in 20. Each of the 70 capacitor units carried its own range T-switch of seven transistors, which made 490 of the roughly 1100 transistors in the loop, and the decks forced a 0.2 ns step at a relative tolerance of 1e-4. The capacitor bank now takes a units parameter, and its devices are multiplied by it (m on the kit's own capacitor and MOS devices), so each bank side is one instance. The reset chain of dsm_ctrl was cut from eight flip-flops to six by letting the synchroniser count towards the four reset cycles. The loop decks take their maximum step as Ts/16. A 3 us window of the fast loop then ran in 127 s in place of 267 s.
 
 1.3 Trapezoidal integration stops at the end of the supply ramp
 ----------------------------------------------------------------
@@ -25,29 +25,74 @@ A loop_fast deck run with trapezoidal integration to save time stopped with "tim
 1.4 CMFB reference pumped by the sampling capacitors
 ----------------------------------------------------
 
-cmfb_step at tt (schematic) gave 26 to 28 cycles in the fast range with 0.22 pF sampling capacitors, and 46 cycles once they were raised to 0.6 pF, against a limit of 20. A run that saved the bias nodes showed that the step itself was barely visible. VBREF, fed from VBN through 120 kOhm, had been pumped to 0.63 V by the sampling capacitors during the supply ramp and reset, and recovered with a time constant near 1 us. The SC CMFB holds each output common mode at VCM plus the CMFB node minus VBREF, so the outputs followed VBREF down. The eight sampling capacitors of the two integrators load VBREF like 16 kOhm at 12.8 MHz, far below the isolating resistor. VBREF is now the diode of its own stage-two sink unit (MREF), fed by a cascoded copy of the bias current through a PMOS mirror, so it is a few kOhm and recovers within a few cycles.
+cmfb_step at tt gave 26 to 28 cycles in the fast range with 0.22 pF sampling capacitors, and 46 cycles once they were raised to 0.6 pF, against a limit of 20. VBREF, fed from VBN through 120 kOhm, had been pumped to 0.63 V by the sampling capacitors during the supply ramp and reset, and recovered with a time constant near 1 us. The SC CMFB holds each output common mode at VCM plus the CMFB node minus VBREF, so the outputs followed VBREF down. VBREF is now the diode of its own stage-two sink unit (MREF), fed by a cascoded copy of the bias current through a PMOS mirror, so it is a few kOhm and recovers within a few cycles. The planted CMFB fault puts the 120 kOhm feed back.
 
 1.5 Loop benches stop with "timestep too small"
 -------------------------------------------------
 
-To shorten the loop runs, loop_fast and loop_slow were tried at tt with a relative tolerance of 1e-3. Runs stopped at 5.2 us to 18.7 us with "timestep too small" on vdda, vrefp or ibias_pin, nodes held by a source through 0.2 Ohm to 10 MOhm. Board decoupling on the supplies or the references only moved the failure to another node. With the supplies driven directly and the absolute current tolerance raised from 1 pA to 100 pA, loop_fast ran to the end at tt in 1437 s of CPU. A startup run at tt still stopped on vrefp at 3.9 us and ran through once 1 pF of pad capacitance was put on each analog pin. At ss_cold the same decks still stopped on vrefp during the supply ramp (startup at 3.1 us, two mismatch samples of loop_fast at 4.0 us and 4.9 us), also with 100 pF on the references or a larger gmin. A startup deck at ss_cold whose references were held at their value from the start ran past the ramp, so the loop and startup decks now hold the references through the supply ramp, as a reference buffer that is up first would. ota_loop and cmfb_step keep a relative tolerance of 1e-4 and ramp the references, and they ran at every corner. The loop decks still stop on vrefp at ss_cold (loop_fast at 15.8 us and in seven of the eight mismatch samples, loop_slow at 62.0 us) and at ff_hot (22.0 us), after the supply ramp, each time the DAC switches turn. The PMOS and NMOS of each DAC leg are driven from the same node, so both can conduct for a moment on every edge and pull a spike of current through the 10 Ohm reference source. This is the suspected cause, not yet shown by a run, and a driver that breaks before it makes is the planned fix. A loop_fast deck at ss_cold at a relative tolerance of 1e-4 had not stopped after 9 minutes of CPU, where the same deck at 1e-3 stopped after 83 s, and it was not run to its end.
+The first loop decks stopped at ss_cold (loop_fast at 15.8 us and in seven of the eight mismatch samples, loop_slow at 62.0 us) and at ff_hot (loop_fast at 22.0 us), with "timestep too small" on vrefp. Shoot-through of the DAC switch pair was suspected first. The plan's second review (Design review of the modulator plan, finding 16) showed the real cause on copies of the decks: Newton runs away inside a latch decision. A time step of 0.44 ns spans the whole regeneration of the StrongARM, the latch nodes wander to hundreds of volts, the kit's PSP103, which has no voltage limiting, returns NaN, and every retry starts from it. vrefp is only the first node that no source holds. The same wide steps once flipped the SR latch at ff_hot with no message. Shoot-through was ruled out there (at most 0.14 uA of overlap). Every deck with a latch decision (loop_fast, loop_slow, ota_loop, cmfb_step, startup, retime_hold) now forces a time point every 100 ps for 3 ns after each clock edge, from PULSE sources that drive nothing. The loop decks also count the DAC edges that fall more than 3 ns after a falling clock edge, which a retiming race or a wrong numerical solution would show. After the change, loop_fast and loop_slow ran to the end at tt, ss_cold and ff_hot and in all eight samples at ss_cold, with no DAC edge outside the window.
 
 1.6 ota_loop tones carried no signal
 ------------------------------------
 
-The first ota_loop runs returned a loop gain of exactly one at 180 degrees, so the phase margins read 0 deg for any amplifier. Each injection source was written as a braced ternary times the tone sum, and ngspice read the braced ternary as the whole expression, so the source held a constant 0.2 mV. The amplitude is now a parameter of its own. The same runs read the DC gain from a ramp with about 460 uV rms of clocked ripple on the summing nodes, which buried the error that 60 dB leaves. Both ramp signals are now averaged over one clock period before the slope is fitted.
+The first ota_loop runs returned a loop gain of exactly one at 180 degrees, so the phase margins read 0 deg for any amplifier. Each injection source was written as a braced ternary times the tone sum, and ngspice read the braced ternary as the whole expression, so the source held a constant 0.2 mV. The amplitude was made a parameter of its own. The same runs read the DC gain from a ramp with about 460 uV rms of clocked ripple on the summing nodes, which buried the error that 60 dB leaves. The bench now reads gain from held levels and loop gain from injected pulses (Attempts on the OTA gain row, section 3.2).
 
 1.7 Cascoded OTA slowed the common-mode settling
 ------------------------------------------------
 
-The second attempt on the OTA gain cascoded the input pair and raised the stage-one common-mode sense resistors to 3.6 MOhm. In cmfb_step (schematic) the output common mode then took 56 cycles at tt, 88 at ss_cold and 60 at ff_hot to settle in the fast range, and the startup bench at ss_cold did not settle integrator1 by its end. The sense resistors and their bypass capacitors set a pole near 1 us in the stage-one common-mode loop. The amplifier of the first attempt was restored, and the gain row stays unmet.
+The second attempt on the OTA gain cascoded the input pair and raised the stage-one common-mode sense resistors to 3.6 MOhm. In cmfb_step the output common mode then took 56 cycles at tt, 88 at ss_cold and 60 at ff_hot to settle in the fast range, and the startup bench at ss_cold did not settle integrator1 by its end. The sense resistors and their bypass capacitors set a pole near 1 us in the stage-one common-mode loop. The amplifier of the third attempt senses the stage-one outputs at transistor gates, and cmfb_step gives 4 to 6 cycles.
 
 1.8 Phase margin of integrator2
 -------------------------------
 
-ota_loop (schematic, CI run of commit dad2134) gives integrator2 a phase margin of 56.4 deg at tt and 54.6 deg at ff_hot in the fast range, and 51.6 deg at tt and 50.0 deg at ff_hot in the slow range, against 60 deg. Integrator1 gives 65.7 deg and 57.8 deg at tt. The second integrator's output carries C2 in series with C0 to the DAC node, and both scale by four in the slow range while the amplifier current falls by four. The compensation of the amplifier in integrator2 has not been reworked yet, so both rows are pending.
+ota_loop (CI run of commit dad2134) gave integrator2 a phase margin of 56.4 deg at tt and 54.6 deg at ff_hot in the fast range, and 51.6 deg at tt and 50.0 deg at ff_hot in the slow range, against 60 deg. The range switches of the capacitor banks were the main cause (section 1.10). Once they were narrowed, the same bench gave 62.9 deg and 67.0 deg at tt before any change to the compensation. The amplifier of attempt three, with a second Miller branch switched in for the slow range, gives at least 65.1 deg (fast) and 70.7 deg (slow) at every corner.
 
-1.9 Integrator2 leaves its linear range in the ota_loop tone run
-----------------------------------------------------------------
+1.9 Integrator2 left its linear range in the ota_loop tone run
+--------------------------------------------------------------
 
-In the tone window of ota_loop at tt (schematic, CI run of commit dad2134), integrator2's differential output drifts up to +0.73 V, past the 0.62 V swing, and its summing node carries 0.47 V peak-to-peak. Integrator1 stays within -0.04 to +0.08 V with 33 mV on its summing node. In that run the DACs alternate with no loop around integrator2, so any imbalance in its input is integrated, and C0 kicks the summing node on every DAC edge. The phase margins of integrator2 are therefore read off a large-signal operating point. They are kept in the pending rows with this caveat. The planned fix is to centre integrator2 in the tone window, for instance by closing a slow DC loop around it, and then to repeat the run.
+In the tone window of ota_loop at tt (CI run of commit dad2134), integrator2's differential output drifted up to +0.73 V, past the 0.62 V swing, because the DACs alternated with no loop around it and C0 kicked its summing node on every DAC edge. Its phase margins were read off a large-signal operating point. The bench now holds both DACs at a static, balanced state, with a bench DC loop of 40 kOhm across each integrating capacitor and a matched balancing leg, and both outputs stay within 9.2 mV a side of their centre during the pulses at every corner. A version with the DACs still alternating read integrator2 at 97 deg against 75 deg in an AC deck, and its held levels at 53 dB against 71.5 dB, because the C0 kicks drove the amplifier in large signal every cycle.
+
+1.10 Range switches of the capacitor banks loaded the summing nodes
+--------------------------------------------------------------------
+
+Each 0.65 pF unit carried two 144/0.35 um NMOS range switches, about 0.8 pF of gate and channel capacitance each, which hung on the summing nodes and tripled the load of the second amplifier in the slow range (Design review of the modulator plan, finding 9). The range net, driven by one sg13g2_buf_1 cell, carried about 39 pF at tt and rose in about 260 ns. The switches are now 24/0.35 um, which gives 733 Ohm for the two in series at ss_cold and 1.43 ns with the 1.95 pF extension (scratch DC sweep). The range net now carries 6.8 pF and rises in 43 ns at tt.
+
+1.11 Integrator reset switches nearly off at ss_cold
+----------------------------------------------------
+
+The first reset switches (1/0.13 um NMOS with 2/0.13 um PMOS) measure 115 kOhm at 0.55 V at ss, 1.08 V and -40 C, against 4.7 kOhm at tt (DC sweep of the kit's models), because both devices sit near threshold at mid-rail there. With the DAC toggling through the reset hold, integrator2 swung +-0.2 V, and the loop started from an arbitrary state (Design review of the modulator plan, finding 12). The retiming latch now has a reset input that holds bit low while intrst is high, so the DAC is static, and the reset switches are 80 um pairs in 10 um fingers (0.72 kOhm at ss_cold). The largest differential output in the last reset cycle is 0.37 mV at tt and at most 16.1 mV at ss_cold, against the project's limit of 20 mV.
+
+1.12 Reset switch driver of the wrong polarity
+----------------------------------------------
+
+In the first version of the larger reset switches, RESETB was driven from the same stage as RESETD, so the PMOS switches stayed on after the reset. A 40-cycle loop_fast run at tt gave a bit mean of 0.05 and a 1010 pattern with the integrators at +-8 mV, which the waveform showed. RESETB is now driven from RESETD.
+
+1.13 d_cosim time reversal
+--------------------------
+
+With the clock-to-output delays inside the Verilog wrapper of dsm_ctrl and the d_cosim delay at 1 ps, ngspice sometimes rejected a time point after Icarus had already moved past it, and Icarus printed "time reversal" four times in 48 cycles of loop_fast, which voids the run. The wrapper now has no delays, and the 200 ps clock-to-output delay is d_cosim's own delay parameter.
+
+1.14 Low-voltage cascode at the IBIAS pin
+-----------------------------------------
+
+A low-voltage cascode at the IBIAS pin, tried to lower the pin voltage and to take the resistor out of the diode loop (Design review of the modulator plan, finding 10), left MB0 at a drain voltage of 0.16 V instead of its gate voltage. VBN rose by 10 mV at tt, the amplifier currents rose by about 15%, and the output common mode at the end of start-up reached +9.9 mV, so the startup row failed at tt. Feeding VBN from a diode replica instead left +5.9 mV at ff_hot, from the squeezed cascode (the pin is only 0.275 V there) and the drain-voltage mismatch of the PMOS mirror. MB0 is now a plain diode on the pin, with the RC filter on the mirrored gates only, and VBN lies within 0.3 mV of the first cut at every corner.
+
+1.15 First CMFB layout
+----------------------
+
+The first CMFB layout gave 64 M1.b spacing errors in the kit's DRC deck, where gate wires ended 0.09 um from the diffusion strips. The wires now end at the pad edges. A gap in the VSSA riser of the dummy capacitors left them floating, which LVS showed, and it was closed.
+
+1.16 Extracted fingers as separate devices
+------------------------------------------
+
+Magic's extraction, as signoff makes it for its checks, writes every finger of a drawn transistor as a device of its own, so the drawn DAC switch became 31 devices in place of 10. A 40-cycle loop_fast run at tt took 191.6 s of CPU with that netlist against 135.9 s with the fingers merged, for the same number of iterations (81356 and 81402), because the cost follows the number of PSP devices. The benches now simulate the project's own capacitance-only extraction, with parallel fingers merged (layout/extract.tcl), which signoff checks against the schematic and against its own extracted capacitance.
+
+1.17 Stage-one common-mode loop of the third OTA
+------------------------------------------------
+
+The local common-mode loop of stage one first crossed 8.8 MHz with 43 to 49 deg (scratch AC deck, fast range), because 10 uA in the sensing pair left the pole at the load gates near 12 MHz. Four VBN units in its tail (20 uA in MR) give 60 to 66 deg at tt, ss_cold and ff_hot. In the slow range, integrator2 reached only about 55 deg at ff_hot with the extra Miller capacitor switched by an NMOS alone, whose body effect at the stage-one level kept it nearly off. A transmission gate at the stage-one level with 2.65 pF and 5.5 kOhm gives 70.7 deg.
+
+1.18 Duplicate time stamps in wrdata files
+------------------------------------------
+
+At wrdata's default precision two close time points of ota_loop were printed with the same time, and the waveform reader rejected the file, as it must. ota_loop and cmfb_step now set numdgt to 12.

@@ -30,8 +30,15 @@ xdacn BIT  dacn VREFP VREFN VDDA VSSA dac_switch
 * ------------------------------------------------------------------------------
 * C0 moves charge on each DAC2 edge, which puts k0 = 6 C0/C2 = 0.67 of the
 * pulse straight onto the output and restores the full second-order NTF.
-xc0p  dacp SUMP RANGE RANGEB VDDA VSSA cap_bank units=2
-xc0n  dacn SUMN RANGE RANGEB VDDA VSSA cap_bank units=2
+* R0 (3 kOhm, 214 um of 0.5 um rsil) spreads that charge over about 4 ns
+* (16 ns slow), which the amplifier can follow. Without it the 0.1 ns DAC edge
+* kicked the summing node, and the output spiked to 0.26 V a side, 0.2 V past
+* its settled step. The charge is still delivered long before the next
+* sampling edge, so k0 is unchanged.
+xr0p  dacp c0p VSSA rsil w=0.5u l=214u b=0
+xr0n  dacn c0n VSSA rsil w=0.5u l=214u b=0
+xc0p  c0p SUMP RANGE RANGEB VDDA VSSA cap_bank units=2
+xc0n  c0n SUMN RANGE RANGEB VDDA VSSA cap_bank units=2
 
 * ------------------------------------------------------------------------------
 * C2, 18 units a side (11.7 pF, 46.8 pF slow)
