@@ -3,16 +3,22 @@ cmfb_alone: CMFB charge transfer after a 100 mV output common-mode step
 * cmfb_alone.sp                 CMFB alone with its amplifier load
 * ==============================================================================
 * The outputs are driven from sources, so no amplifier loop acts. The CMFB
-* node must settle at VBREF plus the output common-mode error.
+* node must settle at VBREF plus the output common-mode error. The outputs
+* step twice: first 0.2 V apart, from a common mode at VCM to 100 mV above,
+* then both equal, from 100 mV below VCM to VCM itself, where every output
+* switch sits at mid-rail. The figure is the slower of the two.
 
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/clock_phases.spice
 
 .param fclk   = 12.8e6
 .param tclk   = {1/fclk}
-.param step   = 20
-.param tstep  = {(step + 0.7)*tclk}
-.param tstop  = {(step + 41)*tclk}
+.param split  = 20
+.param equal  = 81
+.param tsplit = {(split + 0.7)*tclk}
+.param tdrop  = {(split + 41.7)*tclk}
+.param tequal = {(equal + 0.7)*tclk}
+.param tstop  = {(equal + 41)*tclk}
 .param tmax   = {tclk/32}
 
 * ------------------------------------------------------------------------------
@@ -32,33 +38,46 @@ vrngb  rngb 0 {vdd}
 xbias  ibias_pin rng rngb vbn vbnc vbref vdda vssa bias
 
 * ------------------------------------------------------------------------------
-* Clock phases
+* Clock phases and their wire loads
 * ------------------------------------------------------------------------------
 
 vclk   clk_s 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk-1n} {tclk})
 rclk   clk_s clk 50
 xclk   clk ck ckb p1 p1b p2 p2b vddd vssa clock_phases
+cwp1   p1  vssa 40f
+cwp1b  p1b vssa 40f
+cwp2   p2  vssa 40f
+cwp2b  p2b vssa 40f
 
 * ------------------------------------------------------------------------------
-* Outputs: 0.2 V differential, common mode stepped by 100 mV
+* Outputs: 0.2 V apart and stepped up by 100 mV, then equal and stepped to VCM
 * ------------------------------------------------------------------------------
 
-voutp  outp_s 0 pwl(0 0.65 {tstep} 0.65 {tstep+2n} 0.75)
+voutp  outp_s 0 pwl(0 0.65 {tsplit} 0.65 {tsplit+2n} 0.75 {tdrop} 0.75 {tdrop+2n} 0.45
++                   {tequal} 0.45 {tequal+2n} 0.55)
 routp  outp_s outp 100
-voutn  outn_s 0 pwl(0 0.45 {tstep} 0.45 {tstep+2n} 0.55)
+voutn  outn_s 0 pwl(0 0.45 {tsplit} 0.45 {tsplit+2n} 0.55 {tdrop} 0.55 {tdrop+2n} 0.45
++                   {tequal} 0.45 {tequal+2n} 0.55)
 routn  outn_s outn 100
 
 * ------------------------------------------------------------------------------
 * CMFB and its load, the stage-two sinks of the amplifier
 * ------------------------------------------------------------------------------
+* The CMFB of the other integrator shares the phases, VCM and VBREF, and sees
+* the same steps, so both pump VBREF together.
 
 xdut   outp outn cmfb vcm vbref p1 p1b p2 p2b vdda vssa cmfb
 vsink  sink 0 0.55
-xm7    sink cmfb vssa vssa sg13_lv_nmos w=68u l=1u ng=17 as=10.44p ad=10.44p ps=77.22u pd=77.22u
-xm8    sink cmfb vssa vssa sg13_lv_nmos w=68u l=1u ng=17 as=10.44p ad=10.44p ps=77.22u pd=77.22u
+xm7    sink cmfb vssa vssa sg13_lv_nmos w=76u l=1u ng=19 as=11.6p ad=11.6p ps=85.8u pd=85.8u
+xm8    sink cmfb vssa vssa sg13_lv_nmos w=76u l=1u ng=19 as=11.6p ad=11.6p ps=85.8u pd=85.8u
+
+xother outp outn other vcm vbref p1 p1b p2 p2b vdda vssa cmfb
+xm7o   sink other vssa vssa sg13_lv_nmos w=76u l=1u ng=19 as=11.6p ad=11.6p ps=85.8u pd=85.8u
+xm8o   sink other vssa vssa sg13_lv_nmos w=76u l=1u ng=19 as=11.6p ad=11.6p ps=85.8u pd=85.8u
 
 .csparam tclk  = {tclk}
-.csparam step  = {step}
+.csparam split = {split}
+.csparam equal = {equal}
 .csparam tstop = {tstop}
 .csparam tmax  = {tmax}
 
@@ -78,45 +97,67 @@ let error = v(cmfb) - v(vbref) - (0.5*(v(outp) + v(outn)) - v(vcm))
 let tolerance = 1m
 let cycles = 40
 let samples = vector(40)
-let n = 0
-while n < cycles
-  let at = (step + 1.5 + n)*tclk - 2n
-  meas tran sample find error at=$&at
-  let samples[n] = sample
-  let n = n + 1
-end
-let at = (step - 0.5)*tclk - 2n
-meas tran before find error at=$&at
+let settled = vector(2)
+let k = 0
+while k < 2
+  let start = split
+  if k = 1
+    let start = equal
+  end
+  let n = 0
+  while n < cycles
+    let at = (start + 1.5 + n)*tclk - 2n
+    meas tran sample find error at=$&at
+    let samples[n] = sample
+    let n = n + 1
+  end
+  let at = (start - 0.5)*tclk - 2n
+  meas tran before find error at=$&at
 
-let final_even = samples[cycles - 2]
-let final_odd = samples[cycles - 1]
-let before_mv = before*1000
-let after_mv = 500*(final_even + final_odd)
-let first_mv = samples[0]*1000
-echo "offset_before_mv = $&before_mv"
-echo "offset_after_mv = $&after_mv"
-echo "first_error_mv = $&first_mv"
-if abs(final_even) > 10m | abs(final_odd) > 10m
-  echo "cmfb_alone: the CMFB node ends more than 10 mV from its ideal value"
-  quit 1
-end
-let last = -1
-let n = 0
-while n < cycles
-  let final = final_even
-  if n % 2 = 1
-    let final = final_odd
+  let final_even = samples[cycles - 2]
+  let final_odd = samples[cycles - 1]
+  let before_mv = before*1000
+  let after_mv = 500*(final_even + final_odd)
+  let first_mv = samples[0]*1000
+  if k = 0
+    echo "offset_before_split_mv = $&before_mv"
+    echo "offset_after_split_mv = $&after_mv"
+    echo "first_error_split_mv = $&first_mv"
+  else
+    echo "offset_before_equal_mv = $&before_mv"
+    echo "offset_after_equal_mv = $&after_mv"
+    echo "first_error_equal_mv = $&first_mv"
   end
-  if abs(samples[n] - final) > tolerance
-    let last = n
+  if abs(final_even) > 10m | abs(final_odd) > 10m
+    echo "cmfb_alone: the CMFB node ends more than 10 mV from its ideal value"
+    quit 1
   end
-  let n = n + 1
+
+  let last = -1
+  let n = 0
+  while n < cycles
+    let final = final_even
+    if n % 2 = 1
+      let final = final_odd
+    end
+    if abs(samples[n] - final) > tolerance
+      let last = n
+    end
+    let n = n + 1
+  end
+  if last >= cycles - 4
+    echo "cmfb_alone: the CMFB node is not settled by the end of the run"
+    quit 1
+  end
+  let settled[k] = last + 1
+  let k = k + 1
 end
-if last >= cycles - 4
-  echo "cmfb_alone: the CMFB node is not settled by the end of the run"
-  quit 1
-end
-let settle = last + 1
+
+let split_cycles = settled[0]
+let equal_cycles = settled[1]
+let settle = vecmax(settled)
+echo "settle_split_cycles = $&split_cycles"
+echo "settle_equal_cycles = $&equal_cycles"
 echo "settle_cycles = $&settle"
 quit 0
 .endc
