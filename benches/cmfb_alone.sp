@@ -50,6 +50,22 @@ cwp2   p2  vssa 40f
 cwp2b  p2b vssa 40f
 
 * ------------------------------------------------------------------------------
+* Time points through each clock edge
+* ------------------------------------------------------------------------------
+* The divider latches of the clock phases regenerate within a few ns of each
+* clock edge, and the kit's PSP103 has no voltage limiting, so a step across
+* a decision can stop the run. These sources drive nothing; their corners put
+* a time point every 100 ps from each edge to 3.1 ns after it.
+vtp0   tp0 0 pulse(0 1 0.0n 0.1n 0.1n 0.1n {0.5*tclk})
+vtp1   tp1 0 pulse(0 1 0.4n 0.1n 0.1n 0.1n {0.5*tclk})
+vtp2   tp2 0 pulse(0 1 0.8n 0.1n 0.1n 0.1n {0.5*tclk})
+vtp3   tp3 0 pulse(0 1 1.2n 0.1n 0.1n 0.1n {0.5*tclk})
+vtp4   tp4 0 pulse(0 1 1.6n 0.1n 0.1n 0.1n {0.5*tclk})
+vtp5   tp5 0 pulse(0 1 2.0n 0.1n 0.1n 0.1n {0.5*tclk})
+vtp6   tp6 0 pulse(0 1 2.4n 0.1n 0.1n 0.1n {0.5*tclk})
+vtp7   tp7 0 pulse(0 1 2.8n 0.1n 0.1n 0.1n {0.5*tclk})
+
+* ------------------------------------------------------------------------------
 * Outputs: 0.2 V apart and stepped up by 100 mV, then equal and stepped to VCM
 * ------------------------------------------------------------------------------
 
@@ -88,6 +104,11 @@ xm8o   sink other vssa vssa sg13_lv_nmos w=76u l=1u ng=19 as=11.6p ad=11.6p ps=8
 set num_threads=1
 tran $&tmax $&tstop 0 $&tmax
 rusage all
+let reached = time[length(time) - 1]
+if reached < tstop - 1n
+  echo "cmfb_alone: the transient stopped at $&reached s"
+  quit 1
+end
 
 * Error of the CMFB node against its ideal value, read 2 ns before each
 * rising clock edge. The two sampling capacitors alternate, so settling is
