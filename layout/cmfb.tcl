@@ -97,7 +97,7 @@ set complement {P1 P1B P2 P2B}
 set fingers {
     VCM    {0 2}
     OUT    {1 2}
-    VBREF  {1 0}
+    VBREF  {2 0}
     CMFB   {2 0}
 }
 set wdummy 2

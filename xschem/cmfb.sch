@@ -68,22 +68,23 @@ T {VCM side: PMOS alone, its well at VCM,
 12 kOhm at 0.55 V (ss, -40 C)} 600 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 460 0 0 {name=SAP2N
 l=0.13u
-w=2u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68p
-ad=0.38p
-ps=5.36u
-pd=2.76u
+as=1.36p
+ad=0.76p
+ps=9.36u
+pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 940 430 0 1 {name=l11 lab=bap}
 C {lab_pin.sym} 940 490 0 1 {name=l12 lab=VBREF}
 C {lab_pin.sym} 900 460 0 0 {name=l13 lab=P1}
 C {lab_pin.sym} 940 460 0 1 {name=l14 lab=VSSA}
-T {VBREF near 0.42 V: NMOS alone,
-6 kOhm (ss, -40 C)} 960 500 0 0 0.2 0.2 {}
+T {VBREF near 0.42 V: NMOS alone, 2.3 kOhm (ss, -40 C),
+as wide as the CMFB switch so that their
+charge injection cancels} 960 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 460 0 0 {name=SAP3N
 l=0.13u
 w=2u
@@ -164,15 +165,15 @@ C {lab_pin.sym} 540 720 0 0 {name=l31 lab=P2B}
 C {lab_pin.sym} 580 720 0 1 {name=l32 lab=VCM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 720 0 0 {name=SBP2N
 l=0.13u
-w=2u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68p
-ad=0.38p
-ps=5.36u
-pd=2.76u
+as=1.36p
+ad=0.76p
+ps=9.36u
+pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 940 690 0 1 {name=l33 lab=bbp}
 C {lab_pin.sym} 940 750 0 1 {name=l34 lab=VBREF}
@@ -252,15 +253,15 @@ C {lab_pin.sym} 540 980 0 0 {name=l53 lab=P1B}
 C {lab_pin.sym} 580 980 0 1 {name=l54 lab=VCM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 980 0 0 {name=SAN2N
 l=0.13u
-w=2u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68p
-ad=0.38p
-ps=5.36u
-pd=2.76u
+as=1.36p
+ad=0.76p
+ps=9.36u
+pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 940 950 0 1 {name=l55 lab=ban}
 C {lab_pin.sym} 940 1010 0 1 {name=l56 lab=VBREF}
@@ -340,15 +341,15 @@ C {lab_pin.sym} 540 1240 0 0 {name=l75 lab=P2B}
 C {lab_pin.sym} 580 1240 0 1 {name=l76 lab=VCM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 1240 0 0 {name=SBN2N
 l=0.13u
-w=2u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68p
-ad=0.38p
-ps=5.36u
-pd=2.76u
+as=1.36p
+ad=0.76p
+ps=9.36u
+pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 940 1210 0 1 {name=l77 lab=bbn}
 C {lab_pin.sym} 940 1270 0 1 {name=l78 lab=VBREF}
