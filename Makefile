@@ -11,7 +11,8 @@ XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS       := bias ota cmfb cap_bank dac_switch strongarm sr_latch retime_latch clock_phases
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
-DRAWN       := dac_switch cmfb
+DRAWN       := dac_switch cmfb ota
+RESISTORS   := ota
 LAYOUTS     := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED   := $(DRAWN:%=build/pex/%.spice)
 
@@ -60,12 +61,14 @@ build/rtl/dsm_ctrl_cosim.vvp: rtl/dsm_ctrl.sv benches/dsm_ctrl_cosim.v
 layout: $(LAYOUTS)
 
 # Magic reads commands from stdin once a script ends, so stdin is closed. A
-# script that stops early writes no GDS, which fails the rule.
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+# script that stops early writes no GDS, which fails the rule. Magic writes
+# no EXTBlock over an rppd, so the cells in RESISTORS get it afterwards.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "no $@, see build/layout/$*.log"; exit 1; }
+	$(if $(filter $*,$(RESISTORS)),klayout -zz -rd gds=$@ -r layout/extblock.py || { rm -f $@; exit 1; })
 
 # The benches simulate this extraction, whose parallel fingers are merged, in
 # place of the one that signoff makes for its own checks.
