@@ -62,11 +62,7 @@ xmrstnp SUMN RESETB OUTP VDDA sg13_lv_pmos w=80u l=0.13u ng=8 as=14.5p ad=11.6p 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* Each is dropped once the block at that port is drawn and extracted. The DAC
-* nodes carry none, because the DAC switches are simulated from their layout.
-cwop  OUTP  VSSA 60f
-cwon  OUTN  VSSA 60f
-cwsp  SUMP  VSSA 25f
-cwsn  SUMN  VSSA 25f
+* None remain. The OTA, its CMFB and the DAC switches are simulated from their
+* extracted layouts, which carry their own wiring at these nodes.
 
 .ends integrator1
