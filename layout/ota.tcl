@@ -201,7 +201,6 @@ foreach net {c1n out1n vcas} {
     span $net d $x0 $x1 $yb
 }
 foreach net {c1p out1p} {
-    lassign $bus($net,dm) x0 x1 yb
     set bus($net,d) $bus($net,dm)
 }
 foreach o {-1 1} {
@@ -221,7 +220,6 @@ row e nmos 8 2 0 $yE 1 1 {VDDA cms vpl cms VDDA} {out1n vref1 vref1 out1p} \
 # ------------------------------------------------------------------------------
 
 set strips {VDDA VDDA}
-set gates {tie}
 for {set i 2} {$i <= 16} {incr i} {
     if {$i % 2} {
         lappend strips VDDA
