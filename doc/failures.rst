@@ -96,3 +96,28 @@ The local common-mode loop of stage one first crossed 8.8 MHz with 43 to 49 deg 
 ------------------------------------------
 
 At wrdata's default precision two close time points of ota_loop were printed with the same time, and the waveform reader rejected the file, as it must. ota_loop and cmfb_step now set numdgt to 12.
+
+1.19 C0 kicked integrator2's summing node
+-----------------------------------------
+
+With C0 tied straight to the DAC2 node, each 0.1 ns DAC edge put the whole C0 charge onto integrator2's summing node at once, faster than the amplifier could answer, and the output spiked to 0.26 V a side, 0.2 V past its settled step (40-cycle loop_fast run at tt, schematic amplifier, extracted DAC switch and CMFB). 3 kOhm of rsil in series with C0 spreads the charge over about 4 ns (16 ns in the slow range), well inside the half period, so k0 is unchanged. The same run gave a peak of 0.1985 V with 1 kOhm and 0.1577 V with 3 kOhm.
+
+1.20 CMFB switches near threshold at ss_cold
+--------------------------------------------
+
+The first CMFB used transmission gates of a 1 um NMOS and a 2 um PMOS for every switch. At ss, 1.08 V and -40 C both devices sit near threshold at mid-rail, as the first reset switches did (section 1.11), and the CMFB node alone took 16 cycles to settle after an output common-mode step in cmfb_alone at ss_cold, against the project's limit of 10. Each switch now uses the device that is strongly on at its node: NMOS alone on VBREF and on the CMFB node (2.3 kOhm at ss_cold), PMOS alone on VCM with its well at VCM (12 kOhm), and both on the output side, which swings from 0.24 to 0.86 V. The VBREF switches are as wide as the CMFB-node switches, so that their charge injection cancels while the CMFB node is near VBREF. cmfb_alone now gives 6, 7 and 7 cycles at tt, ss_cold and ff_hot (extracted layout).
+
+1.21 cmfb_alone counted from stale measurements
+-----------------------------------------------
+
+A cmfb_alone run at tt stopped with a timestep too small on vcm at a clock edge, and the post script still printed a settling count, read from measurements of the part that had run. The deck now forces time points through each clock edge, as the loop decks do, and the script fails when the transient ends before its stop time.
+
+1.22 Common-mode error after the VCM step at ff_hot
+---------------------------------------------------
+
+With the OTA and the CMFB extracted, cmfb_step at ff_hot gives 38 cycles, against 20, because integrator1's output common mode settles within about 7 cycles to 10.1 to 10.5 mV below VCM, just outside the 10 mV band that the bench judges. The error comes from the supply dependence of the OTA's stage-one common-mode loop and from the drain voltage of the diode-connected VBREF unit (Attempts on the CMFB settling row, section 2). A VBREF unit held at VCM removed integrator1's spread but left integrator2's offsets, which follow its input common mode, and was not taken. The row is listed as unmet in the pending list.
+
+1.23 Floating resistor bodies in the OTA extraction
+---------------------------------------------------
+
+Every loop run of the CI run of commit 5928e68 warns six times of a singular matrix at node xint2.xota.rz2p/a_n100_n2000#, and signoff notes that the operating point converged only through ngspice's transient fallback. In the OTA's extracted netlist the bodies of the rppd resistors (RZP, RZN, RZ2P and RZ2N) come out as nodes of their own that touch only coupling capacitors of a fraction of a femtofarad each, with no conductive path, so the operating point is singular there until gmin ties them. The capacitance is too small to move any figure, but the node is not a real one. It is open: the extraction script should tie each resistor body to the resistor, or leave its coupling out.

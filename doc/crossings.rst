@@ -1,0 +1,73 @@
+.. ==============================================================================
+.. crossings.rst                 Crossing corners
+.. ==============================================================================
+
+1 Runs
+======
+
+``make -j4 crossings`` ran each block's shortest bench once at the crossing corners, outside CI, in a clean clone of commit 5928e68 (OTA, CMFB and DAC switch extracted, every other block from its schematic). Its configuration includes the modulator's whole configuration, so every row is judged at these corners too. The corners:
+
+===============  =======  =======  =======  ========  ============================================
+Corner           Process  VDD      Temp     Passives  Purpose
+===============  =======  =======  =======  ========  ============================================
+ss_typ_cold      ss       1.08 V   -40 C    typical   slow transistors, low supply, cold
+ff_typ_hot_low   ff       1.08 V   125 C    typical   fast transistors, low supply, hot
+ss_bcs_cold      ss       1.08 V   -40 C    bcs       passives against transistors, rho 0.61
+ff_wcs_hot       ff       1.08 V   125 C    wcs       passives against transistors, rho 1.63
+ff_fast_cold     ff       1.32 V   -40 C    typical   retiming latch hold
+===============  =======  =======  =======  ========  ============================================
+
+2 Results
+=========
+
+=============  ===============  ==========================================================  =======
+Bench          Corner           Figures                                                     Verdict
+=============  ===============  ==========================================================  =======
+dac_switch     ss_typ_cold      Ron 53.4 ohm                                                met
+dac_switch     ff_typ_hot_low   Ron 36.2 ohm                                                met
+cmfb_step      ss_typ_cold      4 cycles; common mode 7.3 to 9.0 mV above VCM before the    met
+                                step (integrator2), -4.4 to 6.7 mV after it
+cmfb_step      ff_typ_hot_low   4 cycles; common mode -6.7 to 5.2 mV                        met
+startup        ss_typ_cold      ready 5.47 us; IBIAS pin 0.4213 V, 0.6587 V of headroom     met
+startup        ff_typ_hot_low   ready 5.78 us; IBIAS pin 0.2694 V, 0.8106 V of headroom;    met
+                                MB0 carries 0.99969 of IBIAS in the fast range
+ota_loop       ss_typ_cold      gain 67.64 dB at mid-scale, phase margin 78.07 deg fast     bench
+                                and 83.71 deg slow; gain across the held levels 33.09 dB,   defect
+                                held at -0.449 and +0.467 V a side
+ota_loop       ff_typ_hot_low   no figure: the held levels of integrator1 do not reach      bench
+                                +-0.31 V a side                                             defect
+ota_loop       ss_bcs_cold      gain 67.26 dB at mid-scale, phase margin 76.22 deg fast     bench
+                                and 81.86 deg slow; gain across the held levels 8.52 dB,    defect
+                                held at -0.469 and +0.474 V a side
+ota_loop       ff_wcs_hot       no figure: the held levels of integrator1 do not reach      bench
+                                +-0.31 V a side                                             defect
+loop_fast      ss_bcs_cold      avg_error 0.000, power 1.261 mW, common mode 6.0 mV at the  miss
+                                window start, 0 DAC edges outside the window; peaks
+                                0.202 V (integrator1) and 0.229 V (integrator2) a side;
+                                reset residue 21.7 mV in integrator1, against the
+                                project's 20 mV
+loop_fast      ff_wcs_hot       avg_error 0.0078, power 1.327 mW, common mode 2.0 mV,       met
+                                0 DAC edges outside; peaks 0.123 and 0.122 V; reset
+                                residue 0.29 mV
+retime_hold    ss_typ_cold      hold margin 377 ps, 0 bit edges outside the window          met
+retime_hold    ff_typ_hot_low   hold margin 216.5 ps, 0 bit edges outside                   met
+retime_hold    ff_fast_cold     hold margin 157 ps, 0 bit edges outside                     met
+=============  ===============  ==========================================================  =======
+
+3 What the misses mean
+======================
+
+3.1 ota_loop staircase at typical passives
+------------------------------------------
+
+The staircase of ota_loop drives a DAC current into each integrating capacitor for times set from the nominal RC, so its held levels follow the RC of the corner. At the CI corners wcs passives meet -40 C and bcs passives meet 125 C, rho stays near 1 and the levels land near +-0.36 V a side. At typical or bcs passives and -40 C, rsil is about 20% low and the outer levels reach +-0.45 to +-0.48 V, past the amplifier's swing at 1.08 V, so the gain across them reads 8.5 to 33 dB; at 125 C, with typical or wcs passives, the levels fall short of +-0.31 V and the bench refuses to give any figure, the phase margins included. The gain at mid-scale and both phase margins are met at the two -40 C corners. The amplifier's swing at the four corners, and its phase margins at the two 125 C corners, are therefore not measured. The bench must scale its move times with the corner's RC (for instance from a measured rsil and cap_cmim pair before the staircase); until then the case stands in the pending list as crossing_ota_staircase.
+
+3.2 Reset residue at rho 0.61
+-----------------------------
+
+At ss, 1.08 V and -40 C with bcs passives, the static DAC1 current through the smaller Rd1 leaves 21.7 mV across integrator1's reset switches in the last reset cycle, against the project's 20 mV (16.4 mV at ss_cold with wcs passives in the CI run). The loop starts and converts normally from it. Wider reset switches for integrator1 would mend it, at the cost of more junction capacitance on its summing nodes and outputs; the case stands in the pending list as crossing_reset_residue.
+
+3.3 Swings at rho 0.61 and 1.63
+-------------------------------
+
+loop_fast printed both integrator swings at both passive crossings: at rho 0.61 (ss_bcs_cold) 0.202 V and 0.229 V a side, at rho 1.63 (ff_wcs_hot) 0.123 V and 0.122 V, all within the 0.31 V of architecture section 7 at 0.5 FS DC. The swing at -6 dBFS with a tone, which design review finding 2 computes, needs the model and is not run here.

@@ -19,27 +19,34 @@ Each block is one file. The leaf blocks are xschem schematics in xschem/ (bias, 
 
 ## 2 Results
 
-The table lists the rows of the specification that have a transistor bench. Every figure comes from schematic netlists with estimated wire loads; none comes from an extracted layout or from the model. The run that made each figure is named beside it.
+The table lists every row of the specification that has a transistor bench, and the rows of the project's own. Every figure comes from the CI run of commit 5928e68, in which the OTA, the CMFB and the DAC switch are simulated from their extracted layouts (capacitance only, parallel fingers merged) and every other block from its schematic; none comes from the model, which is not built yet. tt is typical at 1.2 V and 27 C, ss_cold ss at 1.08 V and -40 C with wcs passives, ff_hot ff at 1.32 V and 125 C with bcs passives.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| bitstream_fast_typical (avg_error) | at most 0.02 | 0.0078 | tt | CI run of commit dad2134 |
-| power_fast | at most 2.0 mW | 1.154 mW | tt | same CI run |
-| bitstream_fast | at most 0.02 | no figure at ss_cold or ff_hot (the simulator stops) | ss_cold, ff_hot | same CI run |
-| bitstream_fast_mismatch | at most 0.03 | 0.000 in sample 3, no figure in the other seven (the simulator stops) | ss_cold, 8 samples | CI run of commit dad2134 |
-| bitstream_slow_typical (avg_error) | at most 0.02 | 0.0078 | tt | signoff sim loop_slow of commit dad2134 |
-| power_slow | at most 0.6 mW | 0.332 mW | tt | same run |
-| bitstream_slow | at most 0.02 | 0.0078 / no figure (the simulator stops) | ff_hot / ss_cold | signoff sim loop_slow of commit dad2134 |
-| cmfb_settling | at most 20 cycles | 0 / 6 / 32 cycles | tt / ss_cold / ff_hot | CI run of commit dad2134 |
-| startup (ready_us) | at most 10 us | 5.78 / 5.47 / 5.47 us | tt / ss_cold / ff_hot | CI run of commit dad2134 |
-| ota_gain | at least 60 dB | 47.4 / no figure / 46.0 dB | tt / ss_cold / ff_hot | CI run of commit dad2134 |
-| ota_phase_margin | at least 60 deg | 56.4 / no figure / 54.6 deg | tt / ss_cold / ff_hot | same CI run |
-| ota_phase_margin_slow | at least 60 deg | 51.6 / no figure / 50.0 deg | tt / ss_cold / ff_hot | same CI run |
-| dac_switch_ron | at most 100 ohm | 41.5 / 53.4 / 32.2 ohm | tt / ss_cold / ff_hot | CI run of commit dad2134 |
+| Row | Limit | Figure (tt / ss_cold / ff_hot) | Status |
+|---|---|---|---|
+| bitstream_fast_typical (avg_error) | at most 0.02 | 0.000 at tt | met |
+| bitstream_fast | at most 0.02 | 0.000 / 0.000 / 0.000 | met |
+| bitstream_fast_mismatch | at most 0.03 | 0.000 in samples 1, 5, 6, 7; samples 2, 3, 4, 8 stop at the 10 mV common-mode check (16.1, 13.5, 11.5, 12.3 mV) | not met, pending |
+| bitstream_slow_typical (avg_error) | at most 0.02 | 0.000 at tt | met |
+| bitstream_slow | at most 0.02 | 0.000 / 0.000 / 0.000 | met |
+| power_fast | at most 2.0 mW | 1.407 mW at tt | met |
+| power_slow | at most 0.6 mW | 0.415 mW at tt | met |
+| ota_gain | at least 60 dB | 67.27 / 68.20 / 64.61 dB | met |
+| ota_phase_margin | at least 60 deg | 74.14 / 75.81 / 67.51 deg | met |
+| ota_phase_margin_slow | at least 60 deg | 79.88 / 85.63 / 74.06 deg | met |
+| cmfb_settling | at most 20 cycles | 4 / 4 / 38 cycles | not met, pending |
+| startup (ready_us) | at most 10 us | 5.78 / 5.47 / 6.09 us | met |
+| ota_gain_swing (own) | at least 60 dB | 61.49 / 65.51 / 61.49 dB | met |
+| dac_switch_ron (own) | at most 100 ohm | 41.5 / 53.4 / 32.2 ohm | met |
+| dac_edges_fast, dac_edges_slow (own) | 0 | 0 at every corner | met |
+| dac_edges_fast_mismatch (own) | 0 | 0 in samples 1, 5, 6, 7; no count in 2, 3, 4, 8 | not met, pending |
+| reset_residue_fast, _slow (own) | at most 20 mV | 0.81 / 16.44 / 0.38 mV fast, 0.71 / 15.70 / 0.20 mV slow | met |
+| swing_fast, swing_slow (own) | at most 0.31 V | 0.147 / 0.167 / 0.154 V fast, 0.179 / 0.172 / 0.180 V slow | met |
 
-The phase margins of integrator2 were read while its output had drifted past the swing in the tone run, so they are not trusted yet (Design failures, section 1.9).
+The drawn leaves have sign-off configurations of their own, each with a row on the block alone from its extracted layout, in the same CI run: the OTA's gain across the held swing with integrator1's load (62.89 dB at worst, ff_hot, against 60 dB), the CMFB node's settling after an output common-mode step (6, 7 and 7 cycles, against 10) and the DAC switch's Ron. All three pass DRC with the kit's deck and LVS against their schematics. doc/ota_layout.png, doc/cmfb_layout.png and doc/dac_switch_layout.png show the layouts.
 
-Rows that are not met stand in signoff/pending with their figures.
+Two faults are planted as patches on copies of the project. A via of the DAC switch's layout placed 0.11 um from a source strip fails DRC (`signoff run signoff/dac_switch.toml`, passed in the same CI run). A 120 kOhm feed in place of the VBREF branch is aimed at cmfb_settling, which already misses at ff_hot without it, so its catch cannot be judged yet and it stands in the pending list.
+
+The static common-mode error of the OTA and CMFB is the open design problem behind both misses: integrator1 settles 10.1 to 10.5 mV below VCM after the 100 mV step at ff_hot, and mismatch adds a few mV at ss_cold (Attempts on the CMFB settling row). A loop run at tt takes 484 s of CPU alone on the machine against the 6 minutes aimed at; CI took 2065 s of wall time. Rows that are not met stand in signoff/pending with their figures, which CI prints.
 
 ## 3 Commands
 
@@ -54,4 +61,6 @@ The project needs the sign-off command `signoff`, installed on the machine. `mak
 
 ## 4 Status
 
-The whole modulator is a first cut on transistors, simulated from schematics with estimated wire loads. No block is drawn yet. The discrete-time model and its event-driven reference, the logic bench, the flow of dsm_ctrl and the layout are not built, and their rows are pending. Design failures met so far are described in doc/failures.rst, the design review coverage in doc/design_review.rst, and the attempts on the OTA gain in doc/attempts/ota_gain.rst.
+The whole modulator runs on transistors at tt, ss_cold and ff_hot in both ranges and in eight mismatch samples at ss_cold. The first integrator's core is drawn in Magic from one Tcl script a leaf (layout/ota.tcl, layout/cmfb.tcl, layout/dac_switch.tcl): a common-centroid input pair, interdigitated cascodes, loads and stage-two pairs with dummies at the array ends, and a symmetric differential path. `make netlist` builds the schematics, the layouts and their capacitance-only extraction from source, and every bench simulates the extracted OTA, CMFB and DAC switch. In the loop benches dsm_ctrl runs through ngspice's d_cosim and Icarus; the startup bench keeps its standard cells as transistors. `make crossings` runs each block's shortest bench at the crossing corners outside CI, and the results are recorded in Crossing corners.
+
+Open: the common-mode error behind cmfb_settling and bitstream_fast_mismatch, the CPU time of a loop run, and the discrete-time model with its event-driven reference, the logic bench, the flow of dsm_ctrl, the model-moving and logic faults and the datasheet, whose rows stand in signoff/pending. The design failures met so far are described in Design failures, the design review coverage in Design review findings and their coverage, and the attempts on open rows in Attempts on the OTA gain row and Attempts on the CMFB settling row, all in doc/.
