@@ -89,5 +89,5 @@ The CI run of commit 5928e68 showed the same error under mismatch. In four of th
 
 The remaining terms are inside the OTA: the stage-one common-mode loop, which loses accuracy at 1.08 V and follows the input common mode, and integrator2's offset in the slow range. A second attempt should hold the stage-one outputs at their target independently of the supply and the input common mode (for instance a cascoded or replica-biased sense pair, with the sense tail out of triode at 1.08 V), and then keep the VBREF unit of attempt one. The small devices of the stage-one target and sense pair should grow for matching at the same time. This changes the drawn OTA, so its layout, DRC, LVS and both OTA rows follow.
 
-Two readings of the DC deck point the way. At ss_cold the stage-one outputs sit 20 mV below their target (0.470 V against 0.490 V): the sense tail MT has only 0.108 V across it and carries 32 uA in place of 40 uA, and MS1 and MS2 drain to VDDA while MR drains to the diode MPD, so at the same gate voltage the sense pair carries more current than MR. Draining MS1 and MS2 into a second diode like MPD moved every error by about -10 mV but left the supply slope near -20 mV per volt, so the slope has a further source that is not yet found. Neither reading is an attempt on the row; no circuit was changed.
+Two readings of the DC deck point the way. At ss_cold the stage-one outputs sit 20 mV below their target (0.470 V against 0.490 V): the sense tail MT has only 0.108 V across it and carries 32 uA in place of 40 uA, and MS1 and MS2 drain to VDDA while MR drains to the diode MPD, so at the same gate voltage the sense pair carries more current than MR. Draining MS1 and MS2 into a second diode like MPD moved every error by about -10 mV but left the supply slope near -20 mV per volt, so the slope has a further source that is not yet found. At tt the stage-one outputs move from 16 mV below their target at 1.08 V to 0.5 mV above it at 1.32 V, and with the second diode from 2.8 mV below to 14.9 mV above, about 65 mV per volt in both; over the same step the current of MRN, which sets the target, rises by 9%. The sense tail MT, whose drain follows the supply with the stage-one outputs, and the uncascoded MRN are the next suspects. Neither reading is an attempt on the row; no circuit was changed.
 

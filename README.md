@@ -46,7 +46,7 @@ The drawn leaves have sign-off configurations of their own, each with a row on t
 
 Two faults are planted as patches on copies of the project. A via of the DAC switch's layout placed 0.11 um from a source strip fails DRC (`signoff run signoff/dac_switch.toml`, passed in the same CI run). A 120 kOhm feed in place of the VBREF branch is aimed at cmfb_settling, which already misses at ff_hot without it, so its catch cannot be judged yet and it stands in the pending list.
 
-The static common-mode error of the OTA and CMFB is the open design problem behind both misses: integrator1 settles 10.1 to 10.5 mV below VCM after the 100 mV step at ff_hot, and mismatch adds a few mV at ss_cold (Attempts on the CMFB settling row). A loop run at tt takes 484 s of CPU alone on the machine against the 6 minutes aimed at; CI took 2065 s of wall time. Rows that are not met stand in signoff/pending with their figures, which CI prints.
+The static common-mode error of the OTA and CMFB is the open design problem behind both misses: integrator1 settles 10.1 to 10.5 mV below VCM after the 100 mV step at ff_hot, and mismatch adds a few mV at ss_cold (Attempts on the CMFB settling row). A loop run at tt takes 484 s of CPU alone on the machine against the 6 minutes aimed at; CI took 2065 s of wall time. Rows that are not met stand in signoff/pending with their figures, which CI prints. A second CI run, of commit 912d2c1 (documents changed only), gave the same figures except ota_gain 67.26 dB at tt and ota_gain_swing 61.47 dB at ff_hot, 0.01 and 0.02 dB from the first: the ota_loop figures are not repeated bit for bit between runs, for a reason not yet found, while every loop, startup and cmfb_step figure was. It took 1812 s of wall time.
 
 ## 3 Commands
 
