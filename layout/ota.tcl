@@ -15,6 +15,18 @@ source layout/draw.tcl
 # Rows of fingers
 # ------------------------------------------------------------------------------
 
+# A via at every x whose name is net, and the metal 2 bus across them at y.
+proc strap {net tag xs names y} {
+    set on {}
+    foreach xv $xs name $names {
+        if {$name eq $net} {
+            via1 $xv $y
+            lappend on $xv
+        }
+    }
+    span $net $tag [lindex $on 0] [lindex $on end] $y
+}
+
 # One generator row with its own wiring. strips names the net of every
 # source/drain strip ("-" for one wired by hand) and gates the net of every
 # finger, where "tie" is a dummy joined to the outer strip beside it. sides
@@ -25,27 +37,10 @@ proc row {tag type w l x y top bottom strips gates sides levels} {
     lassign [fingers $tag $type $w $l [llength $gates] $x $y $top $bottom] xs xg ytop ybottom
 
     foreach net [dict keys $levels] {
-        set yb [expr {$y + [dict get $levels $net]}]
-        set on {}
-        foreach xv $xs name $strips {
-            if {$name eq $net} {
-                via1 $xv $yb
-                lappend on $xv
-            }
-        }
-        span $net $tag [lindex $on 0] [lindex $on end] $yb
+        strap $net $tag $xs $strips [expr {$y + [dict get $levels $net]}]
     }
-
     foreach net [dict keys $sides] {
-        set yb [expr {[dict get $sides $net] eq "top" ? $ytop : $ybottom}]
-        set on {}
-        foreach xv $xg name $gates {
-            if {$name eq $net} {
-                via1 $xv $yb
-                lappend on $xv
-            }
-        }
-        span $net $tag [lindex $on 0] [lindex $on end] $yb
+        strap $net $tag $xg $gates [expr {[dict get $sides $net] eq "top" ? $ytop : $ybottom}]
     }
 
     # Dummies: gate pad and outer strip joined on metal 1
