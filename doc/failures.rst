@@ -121,3 +121,8 @@ With the OTA and the CMFB extracted, cmfb_step at ff_hot gives 38 cycles, agains
 ---------------------------------------------------
 
 Every loop run of the CI run of commit 5928e68 warns six times of a singular matrix at node xint2.xota.rz2p/a_n100_n2000#, and signoff notes that the operating point converged only through ngspice's transient fallback. In the OTA's extracted netlist the bodies of the rppd resistors (RZP, RZN, RZ2P and RZ2N) come out as nodes of their own that touch only coupling capacitors of a fraction of a femtofarad each, with no conductive path, so the operating point is singular there until gmin ties them. The capacitance is too small to move any figure, but the node is not a real one. It is open: the extraction script should tie each resistor body to the resistor, or leave its coupling out.
+
+1.24 Resistors of the drawn OTA without EXTBlock
+------------------------------------------------
+
+Magic's rppd generator writes the resistor body without the EXTBlock layer (111/0), which the kit's rules need in order to recognise a resistor, so the drawn OTA's four rppd resistors came out of Magic without it. layout/extblock.py now covers each resistor's poly with EXTBlock, 0.18 um to spare, after Magic writes the GDS, and the build fails when a cell listed as carrying resistors has none.
