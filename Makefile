@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 
 XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS       := bias ota cmfb cap_bank dac_switch strongarm sr_latch retime_latch clock_phases
+CELLS       := bias ota cmfb cmref cap_bank dac_switch strongarm sr_latch retime_latch clock_phases
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 DRAWN       := dac_switch cmfb ota
 RESISTORS   := ota
@@ -71,12 +71,16 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	$(if $(filter $*,$(RESISTORS)),klayout -zz -rd gds=$@ -r layout/extblock.py || { rm -f $@; exit 1; })
 
 # The benches simulate this extraction, whose parallel fingers are merged, in
-# place of the one that signoff makes for its own checks.
+# place of the one that signoff makes for its own checks. Magic gives the poly
+# body of each rppd resistor a net of its own (rzP/a_n100_n800#) that only
+# coupling capacitors touch, at most 4.4 fF, which leaves the operating point
+# singular there; in the cells in RESISTORS those capacitors are dropped.
 build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl
 	@mkdir -p build/pex
 	@rm -f $@
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/pex/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@, see build/pex/$*.log"; exit 1; }
+	$(if $(filter $*,$(RESISTORS)),sed -i '/^C[0-9]* .*\/a_[n0-9_]*#/d' $@)
 
 layout-png: $(LAYOUTS)
 	for cell in $(DRAWN); do \

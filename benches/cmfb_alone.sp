@@ -10,6 +10,7 @@ cmfb_alone: CMFB charge transfer after a 100 mV output common-mode step
 
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/clock_phases.spice
+.include $ROOT/build/xschem/cmref.spice
 
 .param fclk   = 12.8e6
 .param tclk   = {1/fclk}
@@ -35,7 +36,7 @@ ibias  vdda ibias_pin 10u
 cpadib ibias_pin 0 1p
 vrng   rng 0 0
 vrngb  rngb 0 {vdd}
-xbias  ibias_pin rng rngb vbn vbnc vbref vdda vssa bias
+xbias  ibias_pin rng rngb vbn vbnc vdda vssa bias
 
 * ------------------------------------------------------------------------------
 * Clock phases and their wire loads
@@ -79,17 +80,18 @@ routn  outn_s outn 100
 * ------------------------------------------------------------------------------
 * CMFB and its load, the stage-two sinks of the amplifier
 * ------------------------------------------------------------------------------
-* The CMFB of the other integrator shares the phases, VCM and VBREF, and sees
-* the same steps, so both pump VBREF together.
+* VBREF comes from the CMFB's own cmref, fed with the 22 uA that the OTA's
+* stage-two replica gives at tt in the fast range.
 
 xdut   outp outn cmfb vcm vbref p1 p1b p2 p2b vdda vssa cmfb
 vsink  sink 0 0.55
 xm7    sink cmfb vssa vssa sg13_lv_nmos w=76u l=1u ng=19 as=11.6p ad=11.6p ps=85.8u pd=85.8u
 xm8    sink cmfb vssa vssa sg13_lv_nmos w=76u l=1u ng=19 as=11.6p ad=11.6p ps=85.8u pd=85.8u
 
-xother outp outn other vcm vbref p1 p1b p2 p2b vdda vssa cmfb
-xm7o   sink other vssa vssa sg13_lv_nmos w=76u l=1u ng=19 as=11.6p ad=11.6p ps=85.8u pd=85.8u
-xm8o   sink other vssa vssa sg13_lv_nmos w=76u l=1u ng=19 as=11.6p ad=11.6p ps=85.8u pd=85.8u
+irep   vdda irep 22u
+xcmref irep vcm vbref vbn rngb vdda vssa cmref
+cwirep irep  vssa 20f
+cwvbr  vbref vssa 20f
 
 .csparam tclk  = {tclk}
 .csparam split = {split}

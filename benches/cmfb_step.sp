@@ -4,10 +4,10 @@ cmfb_step: output common-mode settling after a 100 mV step of VCM
 * ==============================================================================
 * Both integrators run with their real loads and the DACs alternating each
 * cycle, so the outputs stay near mid-scale while the common mode moves. VCM
-* steps up: the DAC kicks through C0 raise the common mode of integrator2 in
-* the slow range by up to 10 mV, and the static error of the CMFB falls by
-* about 4 mV for each 100 mV that the common mode rises, so on a step up the
-* two partly cancel.
+* steps up by 100 mV with the inputs held at 0.55 V, so the outputs of
+* integrator1 then drive current through R12 into integrator2's summing
+* nodes, and the DAC kicks through C0 raise the common mode of integrator2
+* in the slow range by a few mV.
 
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
@@ -41,7 +41,7 @@ rrng   rng_s rng 1k
 vrngb  rngb_s 0 pwl(0 0 {tramp} {(1-range)*vddd})
 rrngb  rngb_s rngb 1k
 
-xbias  ibias_pin rng rngb vbn vbnc vbref vdda vssa bias
+xbias  ibias_pin rng rngb vbn vbnc vdda vssa bias
 xclk   clk ck ckb p1 p1b p2 p2b vddd vssa clock_phases
 vclk   clk_s 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk-1n} {tclk})
 rclk   clk_s clk 50
@@ -81,9 +81,9 @@ rbitb  bitb_s bitb 50
 vrst   rst_s 0 pwl(0 {vddd} {tramp+0.5u} {vddd} {tramp+0.5u+1n} 0)
 rrst   rst_s rst 1k
 
-xint1  inp inn o1p o1n s1p s1n s1p s1n bit bitb vrefp vrefn vcm vbn vbref
+xint1  inp inn o1p o1n s1p s1n s1p s1n bit bitb vrefp vrefn vcm vbn
 +      rng rngb rst p1 p1b p2 p2b vdda vssa integrator1
-xint2  o1p o1n o2p o2n s2p s2n s2p s2n bit bitb vrefp vrefn vcm vbn vbref
+xint2  o1p o1n o2p o2n s2p s2n s2p s2n bit bitb vrefp vrefn vcm vbn
 +      rng rngb rst p1 p1b p2 p2b vdda vssa integrator2
 xcmp   o2p o2n ck setb rstb vddd vssa strongarm
 xsr    setb rstb q qb vddd vssa sr_latch

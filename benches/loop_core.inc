@@ -103,6 +103,9 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
+* Two time points can lie under 1e-15 s apart, which the default digits
+* print as one time.
+set numdgt=15
 tran $&tstep $&tstop
 rusage all
 let bsvalid = v(xdut.bsvalid)

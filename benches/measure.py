@@ -454,6 +454,9 @@ HOLD_CYCLES = 3
 def bench_ota_loop(folder):
     params = read_params(os.path.join(folder, "params.txt"))
     vcm, swing = params["vcm"], params["swing"]
+    # The staircase moves were timed from this RC of Rd and a capacitor unit,
+    # relative to tt
+    print(f"rc_ratio = {params['rc_ratio']:.4f}")
     margins, crossings, gains, swings = {}, {}, {}, {}
     for mode in ("fast", "slow"):
         period = params[f"clock_{mode}"]

@@ -10,18 +10,22 @@ ota_alone: OTA DC gain across the swing with the DC load of integrator1
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/clock_phases.spice
 .include $ROOT/build/xschem/cmfb.spice
+.include $ROOT/build/xschem/cmref.spice
 
 * ------------------------------------------------------------------------------
 * Run selection and timing
 * ------------------------------------------------------------------------------
 * h0 ends the hold at mid-scale that the start-up ends in, h1 the hold low and
-* h2 the hold high, which follows a step twice as large.
+* h2 the hold high, which follows a step twice as large. In the slow range the
+* amplifier of cmref, at a quarter of its fast-range current, takes about
+* 3 us after the ramp to pull the output common mode within 10 mV of VCM
+* (ss_cold), so h0 comes 8 cycles later there.
 .param fclk   = 12.8e6
 .param range  = 0
 .param tclk   = {1/fclk}
 .param tramp  = 1u
 .param hold   = {12 - 2*range}
-.param h0     = {ceil(2u/tclk + 6*range)*tclk}
+.param h0     = {ceil(2u/tclk + 14*range)*tclk}
 .param h1     = {h0 + hold*tclk}
 .param h2     = {h1 + (hold + 2)*tclk}
 .param tstop  = {h2 + 0.2*tclk}
@@ -46,7 +50,7 @@ vrng   rng_s 0 pwl(0 0 {tramp} {range*vddd})
 rrng   rng_s rng 1k
 vrngb  rngb_s 0 pwl(0 0 {tramp} {(1-range)*vddd})
 rrngb  rngb_s rngb 1k
-xbias  ibias_pin rng rngb vbn vbnc vbref vdda vssa bias
+xbias  ibias_pin rng rngb vbn vbnc vdda vssa bias
 
 * ------------------------------------------------------------------------------
 * Clock phases
@@ -78,8 +82,9 @@ cpadin inn 0 1p
 * rsil, the feedback put 0.7 pF on each summing node, and the loop rang for
 * ten cycles after each step in the fast range.
 
-xdut   sump sumn outp outn cmfb vbn rng rngb vdda vssa ota
+xdut   sump sumn outp outn cmfb irep vbn rng rngb vdda vssa ota
 xcmfb  outp outn cmfb vcm vbref p1 p1b p2 p2b vdda vssa cmfb
+xcmref irep vcm vbref vbn rngb vdda vssa cmref
 xrinp  inp  sump vssa rppd w=0.5u l=77u b=0
 xrinn  inn  sumn vssa rppd w=0.5u l=77u b=0
 xrfp   outn sump vssa rppd w=0.5u l=385u b=0

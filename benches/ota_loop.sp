@@ -51,9 +51,14 @@ ota_loop: integrator loop gain by pulse injection and OTA gain from a staircase
 * returns to zero once integrator2 has reached its lowest level. Integrator2
 * is then reset and integrator1 walks its own staircase. The first move starts
 * six cycles before tset, so that the first hold ends after it. kmove carries
-* the 3% by which the RC of the drawn values exceeds the nominal one at tt.
-.param kmove1 = {1.03*9.75p*(1+3*range)*40k}
-.param kmove2 = {1.03*11.7p*(1+3*range)*40k}
+* the 3% by which the RC of the drawn values exceeds the nominal one at tt,
+* and krc the RC of Rd and a bank unit at the corner against tt, which the
+* control section measures before the first run. Timed from the tt RC, the
+* held levels reached +-0.45 V a side at -40 C with typical passives and fell
+* short of +-0.31 V at 125 C.
+.param krc    = 1
+.param kmove1 = {krc*1.03*9.75p*(1+3*range)*40k}
+.param kmove2 = {krc*1.03*11.7p*(1+3*range)*40k}
 .param thold  = {4*tclk}
 .param s0 = 0.72
 .param s1 = 0.41
@@ -112,7 +117,7 @@ rrng   rng_s rng 1k
 vrngb  rngb_s 0 pwl(0 0 {tramp} {(1-range)*vddd})
 rrngb  rngb_s rngb 1k
 
-xbias  ibias_pin rng rngb vbn vbnc vbref vdda vssa bias
+xbias  ibias_pin rng rngb vbn vbnc vdda vssa bias
 xclk   clk ck ckb p1 p1b p2 p2b vddd vssa clock_phases
 vclk   clk_s 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk-1n} {tclk})
 rclk   clk_s clk 50
@@ -124,8 +129,10 @@ rclk   clk_s clk 50
 * and the kit's PSP103 has no voltage limiting, so a step across a decision
 * can leave Newton at a wrong solution. These sources drive nothing; their
 * corners put a time point every 100 ps from the edge to 3.1 ns after it.
-* The comparator clock is held low in mode 1, where they start past the end.
-.param tdp = {mode==0 ? 0.5*tclk : tstop + 1u}
+* The comparator clock is held low in mode 1, but the latches of the clock
+* phases still switch on the rising edge: without these points there, a
+* staircase run at tt stopped 0.4 ns after a rising edge.
+.param tdp = {0.5*tclk}
 vtp0   tp0 0 pulse(0 1 {tdp + 0.0n} 0.1n 0.1n 0.1n {tclk})
 vtp1   tp1 0 pulse(0 1 {tdp + 0.4n} 0.1n 0.1n 0.1n {tclk})
 vtp2   tp2 0 pulse(0 1 {tdp + 0.8n} 0.1n 0.1n 0.1n {tclk})
@@ -203,9 +210,9 @@ rrst2  rst2_s rst2 1k
 * ------------------------------------------------------------------------------
 * The injection sits between each summing node and its OTA gate, where the gate
 * is the high impedance side, so T = -V(s)/V(g) holds without a second run.
-xint1  inp inn o1p o1n s1p s1n g1p g1n bit1 bit1b vrefp vrefn vcm vbn vbref
+xint1  inp inn o1p o1n s1p s1n g1p g1n bit1 bit1b vrefp vrefn vcm vbn
 +      rng rngb rst1 p1 p1b p2 p2b vdda vssa integrator1
-xint2  o1p o1n o2p o2n s2p s2n g2p g2n bit2 bit2b vrefp vrefn vcm vbn vbref
+xint2  o1p o1n o2p o2n s2p s2n g2p g2n bit2 bit2b vrefp vrefn vcm vbn
 +      rng rngb rst2 p1 p1b p2 p2b vdda vssa integrator2
 xcmp   o2p o2n ckc setb rstb vddd vssa strongarm
 rckc   ck  ckc {mode==0 ? 1 : 1g}
@@ -263,9 +270,18 @@ vinj2n s2n g2n pwl(0 0
 .csparam h2_3 = {h2_3}
 .csparam h2_4 = {h2_4}
 
+* ------------------------------------------------------------------------------
+* RC of Rd and one bank unit, apart from the circuit
+* ------------------------------------------------------------------------------
+* At tt the kit gives 39.999 kOhm and 0.65229 pF (0.5 V on the resistor).
+vrct   rct 0 0.5
+xrct   rct 0 0 rsil w=0.5u l=2970u b=0
+xcct   rct 0 cap_cmim w=20.8u l=20.8u
+
 .options method=gear reltol=1e-4 abstol=1e-10 klu
 .save v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n)
 +     v(o1p) v(o1n) v(o2p) v(o2n) v(xint1.cmfb) v(xint2.cmfb) v(clk)
+.save i(vrct)
 
 .control
 set num_threads=1
@@ -274,6 +290,15 @@ set wr_vecnames
 set numdgt=12
 echo "vcm 0.55" > params.txt
 echo "swing 0.31" >> params.txt
+
+* RC at this corner against tt, for the staircase moves
+op
+let rrct = 0.5/(-i(vrct))
+let crct = @c.xcct.c1[capacitance]
+let krc = rrct*crct/(39.999e3*0.65229e-12)
+echo "rc_ratio $&krc" >> params.txt
+alterparam krc = $&krc
+reset
 
 * fast range: pulses, then the staircases
 tran 0.1n $&tstop 0 $&tmax

@@ -85,7 +85,11 @@ xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm ibias_pin clk range rst_n bs 
 .csparam tstop = {tstop}
 .csparam tstep = {tstep}
 
-.options method=gear reltol=1e-3 abstol=1e-10 klu
+* Through the reset hold the comparator decides on inputs near 0 V. With a
+* relative tolerance of 1e-3, Newton ran away inside one such decision at
+* ff_hot in the fast range (5.743 us), time points forced every 100 ps
+* notwithstanding; 1e-4, as in every bench but the loop runs, carries it through.
+.options method=gear reltol=1e-4 abstol=1e-10 klu
 .save v(clk) v(vdda) v(ibias_pin) i(vibias) @n.xdut.xbias.xmb0.nsg13_lv_nmos[ids]
 .save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vbn)
 

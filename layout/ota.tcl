@@ -107,9 +107,10 @@ proc abba {d flip} {
 # The OUTP half (INP, c1n, out1n, cp, zp, sp) lies left of x = 0 and the
 # OUTN half is its mirror image. The matched arrays are centred on x = 0.
 # Rows from the bottom: B tail and common-mode tail, C input pair, D
-# cascodes, E stage-one common-mode amplifier, F loads, G diodes and M9, H
-# and I stage-two PMOS, J stage-two sinks. VSSA rails run below B and above
-# J, a VDDA rail between F and G. Every riser is on metal 3 at its own x.
+# cascodes, E stage-one common-mode amplifier, F loads, G diodes, M9 and the
+# stage-two replica, H and I stage-two PMOS, J stage-two sinks. VSSA rails run
+# below B and above J, a VDDA rail between F and G. Every riser is on metal 3
+# at its own x.
 
 set yrail1  {0.0 1.0}
 set yrailv  {42.4 43.4}
@@ -253,6 +254,27 @@ rect metal1 [lindex $xg 0] [expr {$yG + 3.5 - 0.2}] [lindex $xg 1] [expr {$yG + 
 via1 $xref [expr {$yG + 1.8}]
 
 # ------------------------------------------------------------------------------
+# Row G, left: MQ6 and MQ5, the stage-two replica, on one diffusion
+# ------------------------------------------------------------------------------
+# Only the sum of the two currents is used, so the halves need not be
+# interleaved. The out1n gates reach the out1n riser on their right; the out1p
+# gates climb to the out1p gate bus of row H on a riser of their own, midway
+# between two gate vias of that row.
+
+set yq  [expr {$yG + 0.375}]
+set xq  -17.0
+set xqp -20.69
+set strips {VDDA IREP VDDA IREP VDDA}
+lassign [row q pmos 3 1 $xq $yq 1 0 $strips {out1p out1p out1n out1n} \
+    {out1p top out1n top} {IREP 1.5}] xs xg ytop
+foreach xv $xs net $strips {
+    if {$net eq "VDDA"} { wire metal1 0.26 $xv [lindex $yrailv 1] $xv [expr {$yq + 0.6}] }
+}
+wire metal2 0.3 [lindex $xg 3] $ytop [expr {-$xout1}] $ytop
+via2 [expr {-$xout1}] $ytop
+wire metal2 0.3 $xqp $ytop [lindex $xg 0] $ytop
+
+# ------------------------------------------------------------------------------
 # Rows H and I: M5 and M6, ABBA in H and BAAB in I, a dummy at each end
 # ------------------------------------------------------------------------------
 
@@ -324,6 +346,7 @@ riser [expr {-$xout1}] [list $yzero [extend out1n d [expr {-$xout1}]] [extend ou
     [extend out1n e [expr {-$xout1}]] [lindex $bus(out1n,h) 2] [lindex $bus(out1n,i) 2]]
 riser $xout1 [list $yzero [extend out1p d $xout1] [extend out1p f $xout1] \
     [extend out1p e $xout1] [lindex $bus(out1p,h) 2] [lindex $bus(out1p,i) 2]]
+riser $xqp [list [lindex $bus(out1p,q) 2] [lindex $bus(out1p,h) 2]]
 
 # Stage-two outputs and the PMOS sources
 riser [expr {-$xout}] [list [extend OUTP h [expr {-$xout}]] [extend OUTP i [expr {-$xout}]] [lindex $bus(OUTP,j) 2]]
@@ -434,6 +457,7 @@ pin INN    metal2 [lindex $bus(INN,c) 1] [lindex $bus(INN,c) 2]
 pin OUTP   metal3 [expr {-$xout}] [lindex $bus(OUTP,j) 2]
 pin OUTN   metal3 $xout [lindex $bus(OUTN,j) 2]
 pin CMFB   metal2 0.0 [lindex $bus(CMFB,j) 2]
+pin IREP   metal2 $xq [lindex $bus(IREP,q) 2]
 pin VBN    metal2 0.0 [lindex $bus(VBN,b) 2]
 pin RANGE  metal4 0.0 [expr {$ymsn + 10.32}]
 pin RANGEB metal4 0.0 [expr {$ymsp + 20.32}]

@@ -1,7 +1,7 @@
 * ==============================================================================
 * integrator1.spice             First integrator, input and DAC1 resistors
 * ==============================================================================
-.subckt integrator1 VINP VINN OUTP OUTN SUMP SUMN GATEP GATEN BIT BITB VREFP VREFN VCM VBN VBREF RANGE RANGEB RESET P1 P1B P2 P2B VDDA VSSA
+.subckt integrator1 VINP VINN OUTP OUTN SUMP SUMN GATEP GATEN BIT BITB VREFP VREFN VCM VBN RANGE RANGEB RESET P1 P1B P2 P2B VDDA VSSA
 
 * ------------------------------------------------------------------------------
 * Amplifier and common-mode loop
@@ -9,8 +9,14 @@
 * SUM and GATE are one net in the modulator. They are separate ports so that a
 * testbench can open the loop at the amplifier input, where the gate is the high
 * impedance side.
-xota  GATEP GATEN OUTP OUTN cmfb VBN RANGE RANGEB VDDA VSSA ota
-xcmfb OUTP OUTN cmfb VCM VBREF P1 P1B P2 P2B VDDA VSSA cmfb
+xota  GATEP GATEN OUTP OUTN cmfb irep VBN RANGE RANGEB VDDA VSSA ota
+xcmfb OUTP OUTN cmfb VCM vbref P1 P1B P2 P2B VDDA VSSA cmfb
+* The CMFB reference of this amplifier: cmref holds the drain of the OTA's
+* stage-two replica at VCM and returns the sink gate voltage for its current.
+xcmref irep VCM vbref VBN RANGEB VDDA VSSA cmref
+* Estimated wire loads between the OTA and cmref, which is not drawn yet
+cwirep irep  VSSA 20f
+cwvbr  vbref VSSA 20f
 
 * ------------------------------------------------------------------------------
 * Input and DAC1 resistors

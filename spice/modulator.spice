@@ -6,7 +6,7 @@
 * ------------------------------------------------------------------------------
 * Bias and clocks
 * ------------------------------------------------------------------------------
-xbias  IBIAS rslow rslowb vbn vbnc vbref VDDA VSSA bias
+xbias  IBIAS rslow rslowb vbn vbnc VDDA VSSA bias
 xclk   CLK ck ckb p1 p1b p2 p2b VDDD VSSD clock_phases
 
 * Range complement for the banks and the bias
@@ -16,9 +16,9 @@ xmrgp  rslowb rslow VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p p
 * ------------------------------------------------------------------------------
 * Loop filter
 * ------------------------------------------------------------------------------
-xint1  INP INN o1p o1n s1p s1n s1p s1n bit bitb VREFP VREFN VCM vbn vbref
+xint1  INP INN o1p o1n s1p s1n s1p s1n bit bitb VREFP VREFN VCM vbn
 +      rslow rslowb intrst p1 p1b p2 p2b VDDA VSSA integrator1
-xint2  o1p o1n o2p o2n s2p s2n s2p s2n bit bitb VREFP VREFN VCM vbn vbref
+xint2  o1p o1n o2p o2n s2p s2n s2p s2n bit bitb VREFP VREFN VCM vbn
 +      rslow rslowb intrst p1 p1b p2 p2b VDDA VSSA integrator2
 
 * ------------------------------------------------------------------------------
@@ -60,6 +60,5 @@ cwo2p   o2p    VSSA 30f
 cwo2n   o2n    VSSA 30f
 cwvbn   vbn    VSSA 40f
 cwvbnc  vbnc   VSSA 40f
-cwvbr   vbref  VSSA 40f
 
 .ends modulator

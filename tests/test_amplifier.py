@@ -270,7 +270,7 @@ def figures_of(output):
 
 def write_ota_case(folder, loops, gains, peak=0.05):
     """loops[(mode, stage)] = (unity, second); gains[(mode, stage)] = centre gain."""
-    params = {"vcm": 0.55, "swing": 0.31}
+    params = {"vcm": 0.55, "swing": 0.31, "rc_ratio": 1.0}
     for mode, period in (("fast", FAST), ("slow", SLOW)):
         first = 30 * period
         columns = {}

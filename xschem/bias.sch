@@ -12,7 +12,6 @@ C {ipin.sym} 40 60 0 0 {name=p2 lab=RANGE}
 C {ipin.sym} 40 80 0 0 {name=p3 lab=RANGEB}
 C {opin.sym} 40 100 0 0 {name=p4 lab=VBN}
 C {opin.sym} 40 120 0 0 {name=p5 lab=VBNC}
-C {opin.sym} 40 140 0 0 {name=p6 lab=VBREF}
 C {iopin.sym} 40 160 0 0 {name=p7 lab=VDDA}
 C {iopin.sym} 40 180 0 0 {name=p8 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MB0
@@ -368,104 +367,3 @@ C {lab_pin.sym} 500 1760 0 0 {name=l82 lab=VBNC}
 C {lab_pin.sym} 540 1790 0 1 {name=l83 lab=VSSA}
 C {lab_pin.sym} 540 1760 0 1 {name=l84 lab=VSSA}
 T {decoupling} 560 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2020 0 0 {name=MB4
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=1.16p
-ad=1.16p
-ps=8.58u
-pd=8.58u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 1990 0 1 {name=l85 lab=src4}
-C {lab_pin.sym} 180 2020 0 0 {name=l86 lab=VBN}
-C {lab_pin.sym} 220 2050 0 1 {name=l87 lab=VSSA}
-C {lab_pin.sym} 220 2020 0 1 {name=l88 lab=VSSA}
-T {copy of MB0 for the VBREF replica} 240 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2020 0 0 {name=MC4
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=1.16p
-ad=1.16p
-ps=8.58u
-pd=8.58u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 540 1990 0 1 {name=l89 lab=pd4}
-C {lab_pin.sym} 500 2020 0 0 {name=l90 lab=VBNC}
-C {lab_pin.sym} 540 2050 0 1 {name=l91 lab=src4}
-C {lab_pin.sym} 540 2020 0 1 {name=l92 lab=VSSA}
-T {cascode, keeps src4 near VBN} 560 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2020 0 0 {name=MP0
-l=1u
-w=8u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=2.32p
-ad=2.32p
-ps=16.58u
-pd=16.58u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 2050 0 1 {name=l93 lab=pd4}
-C {lab_pin.sym} 820 2020 0 0 {name=l94 lab=pd4}
-C {lab_pin.sym} 860 1990 0 1 {name=l95 lab=VDDA}
-C {lab_pin.sym} 860 2020 0 1 {name=l96 lab=VDDA}
-T {PMOS mirror, L=1u to match} 880 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2020 0 0 {name=MP1
-l=1u
-w=8u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=2.32p
-ad=2.32p
-ps=16.58u
-pd=16.58u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 2050 0 1 {name=l97 lab=VBREF}
-C {lab_pin.sym} 1140 2020 0 0 {name=l98 lab=pd4}
-C {lab_pin.sym} 1180 1990 0 1 {name=l99 lab=VDDA}
-C {lab_pin.sym} 1180 2020 0 1 {name=l100 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2020 0 0 {name=MREF
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=1.16p
-ad=1.16p
-ps=8.58u
-pd=8.58u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1500 1990 0 1 {name=l101 lab=VBREF}
-C {lab_pin.sym} 1460 2020 0 0 {name=l102 lab=VBREF}
-C {lab_pin.sym} 1500 2050 0 1 {name=l103 lab=VSSA}
-C {lab_pin.sym} 1500 2020 0 1 {name=l104 lab=VSSA}
-T {one stage-two sink unit as a diode, so VBREF is low-impedance against CMFB charge} 1520 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2020 0 0 {name=MDREF
-l=10u
-w=10u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=2.9p
-ad=2.9p
-ps=20.58u
-pd=20.58u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 1990 0 1 {name=l105 lab=VSSA}
-C {lab_pin.sym} 1780 2020 0 0 {name=l106 lab=VBREF}
-C {lab_pin.sym} 1820 2050 0 1 {name=l107 lab=VSSA}
-C {lab_pin.sym} 1820 2020 0 1 {name=l108 lab=VSSA}
-T {about 1.5 pF decoupling} 1840 2060 0 0 0.2 0.2 {}

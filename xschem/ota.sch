@@ -12,6 +12,7 @@ C {ipin.sym} 40 60 0 0 {name=p2 lab=INN}
 C {opin.sym} 40 80 0 0 {name=p3 lab=OUTP}
 C {opin.sym} 40 100 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} 40 120 0 0 {name=p5 lab=CMFB}
+C {opin.sym} 40 240 0 0 {name=p11 lab=IREP}
 C {ipin.sym} 40 140 0 0 {name=p6 lab=VBN}
 C {ipin.sym} 40 160 0 0 {name=p7 lab=RANGE}
 C {ipin.sym} 40 180 0 0 {name=p8 lab=RANGEB}
@@ -338,7 +339,7 @@ C {lab_pin.sym} 860 950 0 1 {name=l73 lab=OUTP}
 C {lab_pin.sym} 820 980 0 0 {name=l74 lab=CMFB}
 C {lab_pin.sym} 860 1010 0 1 {name=l75 lab=VSSA}
 C {lab_pin.sym} 860 980 0 1 {name=l76 lab=VSSA}
-T {19 sink units match M5 with CMFB at VBREF} 880 1020 0 0 0.2 0.2 {}
+T {19 sink units; cmref sets VBREF so that they sink what M5 sources} 880 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 980 0 0 {name=M8
 l=1u
 w=76u
@@ -498,3 +499,38 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 520 1730 0 1 {name=l111 lab=sn}
 C {lab_pin.sym} 520 1790 0 1 {name=l112 lab=OUTN}
+T {Stage-two replica} 160 2070 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2160 0 0 {name=MQ5
+l=1u
+w=6u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.74p
+ad=0.87p
+ps=13.16u
+pd=6.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 2190 0 1 {name=lMQ5d lab=IREP}
+C {lab_pin.sym} 180 2160 0 0 {name=lMQ5g lab=out1n}
+C {lab_pin.sym} 220 2130 0 1 {name=lMQ5s lab=VDDA}
+C {lab_pin.sym} 220 2160 0 1 {name=lMQ5b lab=VDDA}
+T {M5 / 20, two of its 3 um fingers; cmref holds IREP at VCM} 240 2200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2160 0 0 {name=MQ6
+l=1u
+w=6u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.74p
+ad=0.87p
+ps=13.16u
+pd=6.58u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 540 2190 0 1 {name=lMQ6d lab=IREP}
+C {lab_pin.sym} 500 2160 0 0 {name=lMQ6g lab=out1p}
+C {lab_pin.sym} 540 2130 0 1 {name=lMQ6s lab=VDDA}
+C {lab_pin.sym} 540 2160 0 1 {name=lMQ6b lab=VDDA}
+T {M6 / 20; the sum follows the stage-two current} 560 2200 0 0 0.2 0.2 {}
