@@ -60,6 +60,9 @@ retime_hold    ff_fast_cold     hold margin 157 ps, 0 bit edges outside         
 3.1 ota_loop staircase at typical passives
 ------------------------------------------
 
+This section and the next describe the runs of commit 5928e68; section 4 gives the reruns after the bench was mended and the CMFB reference changed.
+
+
 The staircase of ota_loop drives a DAC current into each integrating capacitor for times set from the nominal RC, so its held levels follow the RC of the corner. At the CI corners wcs passives meet -40 C and bcs passives meet 125 C, rho stays near 1 and the levels land near +-0.36 V a side. At typical or bcs passives and -40 C, rsil is about 20% low and the outer levels reach +-0.45 to +-0.48 V, past the amplifier's swing at 1.08 V, so the gain across them reads 8.5 to 33 dB; at 125 C, with typical or wcs passives, the levels fall short of +-0.31 V and the bench refuses to give any figure, the phase margins included. The gain at mid-scale and both phase margins are met at the two -40 C corners. The amplifier's swing at the four corners, and its phase margins at the two 125 C corners, are therefore not measured. The bench must scale its move times with the corner's RC (for instance from a measured rsil and cap_cmim pair before the staircase); until then the case stands in the pending list as crossing_ota_staircase.
 
 3.2 Reset residue at rho 0.61
@@ -71,3 +74,22 @@ At ss, 1.08 V and -40 C with bcs passives, the static DAC1 current through the s
 -------------------------------
 
 loop_fast printed both integrator swings at both passive crossings: at rho 0.61 (ss_bcs_cold) 0.202 V and 0.229 V a side, at rho 1.63 (ff_wcs_hot) 0.123 V and 0.122 V, all within the 0.31 V of architecture section 7 at 0.5 FS DC. The swing at -6 dBFS with a tone, which design review finding 2 computes, needs the model and is not run here.
+
+4 Reruns on commit 2901b8b
+==========================
+
+Commit 2901b8b takes VBREF from a replica of stage two (cmref, Attempts on the CMFB settling row, section 4) and times the ota_loop staircase from the RC of Rd and a bank unit measured at the corner (printed as rc_ratio, the RC against tt). ota_loop at the four crossings and loop_fast at ss_bcs_cold were rerun with ``signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0``, each in its own copy of the working tree of that commit (OTA, CMFB and DAC switch extracted, cmref, bias and the other blocks from their schematics). The other crossing results of section 2 were not rerun after the change.
+
+===============  ========  ===========  ===========  ==========  ==========  ==========  ==========
+Corner           rc_ratio  Gain fast    Swing fast   Gain slow   Swing slow  PM fast     PM slow
+                           (dB)         (dB)         (dB)        (dB)        (deg)       (deg)
+===============  ========  ===========  ===========  ==========  ==========  ==========  ==========
+ss_typ_cold      0.7935    68.70        66.00        68.00       65.81       77.51       83.39
+ff_typ_hot_low   1.3072    50.16        43.73        62.54       59.84       71.73       77.63
+ss_bcs_cold      0.6145    68.44        64.69        67.41       65.89       75.63       81.55
+ff_wcs_hot       1.6383    50.30        43.77        63.00       60.07       75.47       80.27
+===============  ========  ===========  ===========  ==========  ==========  ==========  ==========
+
+Gain and swing are integrator1's, the lower of the two integrators at every corner; the phase margins are the lower of the two. The held levels now land at -0.36 and +0.38 to +0.40 V a side at every corner, so the staircase defect of section 3.1 is mended. Its rows at the two -40 C crossings are met. At ff, 1.08 V and 125 C the amplifier itself falls short: 50.2 dB at mid-scale in the fast range. A DC deck of the OTA at that corner puts the cascode M1C at 37 mV of drain voltage against 195 mV of saturation voltage. At 1.08 V the stage-one outputs sit one M5 gate voltage (0.47 V) below VDDA, while the tail (0.32 V, set by VCM less the input pair's gate voltage), the input pair and the cascode need 0.69 V under them. The case stands in the pending list as crossing_ota_gain_hot_low.
+
+loop_fast at ss_bcs_cold (rho 0.61) converts with avg_error 0.000, power 1.313 mW, the common mode 2.9 mV from VCM at the window start and 0 DAC edges outside the window. The reset residue is 19.3 mV in integrator1 (21.7 mV before the change), within the project's 20 mV. The integrator peaks are 0.288 V (integrator1) and 0.347 V (integrator2) a side, against 0.202 and 0.229 V in the run of section 2: the bitstream holds runs of up to ten ones in the first half of the window, where integrator2 swings 0.67 V differentially, and the more regular pattern of the second half peaks near 0.2 V. At rho 0.61 every loop coefficient is 1.64 times its nominal value, so the swing row, 0.31 V a side, is missed there; the case stands in the pending list as crossing_swing, and the model's sweep over rho, which is not built yet, is where the swing at the passive crossings is to be read against amplitude.

@@ -25,7 +25,7 @@ A loop_fast deck run with trapezoidal integration to save time stopped with "tim
 1.4 CMFB reference pumped by the sampling capacitors
 ----------------------------------------------------
 
-cmfb_step at tt gave 26 to 28 cycles in the fast range with 0.22 pF sampling capacitors, and 46 cycles once they were raised to 0.6 pF, against a limit of 20. VBREF, fed from VBN through 120 kOhm, had been pumped to 0.63 V by the sampling capacitors during the supply ramp and reset, and recovered with a time constant near 1 us. The SC CMFB holds each output common mode at VCM plus the CMFB node minus VBREF, so the outputs followed VBREF down. VBREF is now the diode of its own stage-two sink unit (MREF), fed by a cascoded copy of the bias current through a PMOS mirror, so it is a few kOhm and recovers within a few cycles. The planted CMFB fault puts the 120 kOhm feed back.
+cmfb_step at tt gave 26 to 28 cycles in the fast range with 0.22 pF sampling capacitors, and 46 cycles once they were raised to 0.6 pF, against a limit of 20. VBREF, fed from VBN through 120 kOhm, had been pumped to 0.63 V by the sampling capacitors during the supply ramp and reset, and recovered with a time constant near 1 us. The SC CMFB holds each output common mode at VCM plus the CMFB node minus VBREF, so the outputs followed VBREF down. VBREF became the diode of its own stage-two sink unit (MREF), fed by a cascoded copy of the bias current through a PMOS mirror, a few kOhm that recovers within a few cycles; the first planted CMFB fault put the 120 kOhm feed back. VBREF now comes from the diode MQD of each integrator's cmref (section 1.22), which is as low in impedance.
 
 1.5 Loop benches stop with "timestep too small"
 -------------------------------------------------
@@ -95,7 +95,7 @@ The local common-mode loop of stage one first crossed 8.8 MHz with 43 to 49 deg 
 1.18 Duplicate time stamps in wrdata files
 ------------------------------------------
 
-At wrdata's default precision two close time points of ota_loop were printed with the same time, and the waveform reader rejected the file, as it must. ota_loop and cmfb_step now set numdgt to 12.
+At wrdata's default precision two close time points of ota_loop were printed with the same time, and the waveform reader rejected the file, as it must. ota_loop and cmfb_step now set numdgt to 12. The loop benches, which kept the default, met the same failure in the CI run of commit 2901b8b (loop_fast at ss_cold in sample 3, loop_slow at ff_hot: two points under 1e-15 s apart near 41.56 us); they now set numdgt to 15.
 
 1.19 C0 kicked integrator2's summing node
 -----------------------------------------
@@ -115,14 +115,34 @@ A cmfb_alone run at tt stopped with a timestep too small on vcm at a clock edge,
 1.22 Common-mode error after the VCM step at ff_hot
 ---------------------------------------------------
 
-With the OTA and the CMFB extracted, cmfb_step at ff_hot gives 38 cycles, against 20, because integrator1's output common mode settles within about 7 cycles to 10.1 to 10.5 mV below VCM, just outside the 10 mV band that the bench judges. The error comes from the supply dependence of the OTA's stage-one common-mode loop and from the drain voltage of the diode-connected VBREF unit (Attempts on the CMFB settling row, section 2). A VBREF unit held at VCM removed integrator1's spread but left integrator2's offsets, which follow its input common mode, and was not taken. The row is listed as unmet in the pending list.
+With the OTA and the CMFB extracted, cmfb_step at ff_hot gave 38 cycles, against 20, because integrator1's output common mode settled within about 7 cycles to 10.1 to 10.5 mV below VCM, just outside the 10 mV band that the bench judges, and four of the eight ss_cold samples of loop_fast stopped at the window check with 11.5 to 16.1 mV (CI run of commit 5928e68). The SC CMFB holds each output at VCM plus the difference between the gate voltage that the sinks need and VBREF, and VBREF was the diode of one sink unit at a fixed unit current: it followed neither the current that stage one set in M5 and M6 (which moved with the supply, the input common mode and mismatch in the stage-one loop) nor the drain voltage of the sinks (Attempts on the CMFB settling row, sections 2 and 3). VBREF now comes from a replica of the second stage held at VCM, one for each integrator (the same document, section 4): cmfb_step gives 2, 4 and 2 cycles at tt, ss_cold and ff_hot with the OTA extracted, and all eight ss_cold samples pass the window check (0.8 to 5.5 mV), in the CI run of commit 93034ad.
 
 1.23 Floating resistor bodies in the OTA extraction
 ---------------------------------------------------
 
-Every loop run of the CI run of commit 5928e68 warns six times of a singular matrix at node xint2.xota.rz2p/a_n100_n2000#, and signoff notes that the operating point converged only through ngspice's transient fallback. In the OTA's extracted netlist the bodies of the rppd resistors (RZP, RZN, RZ2P and RZ2N) come out as nodes of their own that touch only coupling capacitors of a fraction of a femtofarad each, with no conductive path, so the operating point is singular there until gmin ties them. The capacitance is too small to move any figure, but the node is not a real one. It is open: the extraction script should tie each resistor body to the resistor, or leave its coupling out.
+Every loop run of the CI run of commit 5928e68 warned six times of a singular matrix at node xint2.xota.rz2p/a_n100_n2000#, and signoff noted that the operating point converged only through ngspice's transient fallback. In the OTA's extracted netlist the poly body of each rppd resistor (RZP, RZN, RZ2P and RZ2N) comes out as a net of its own that touches only coupling capacitors, 4.4 fF at most, with no conductive path, so the operating point is singular there until gmin ties it. The capacitance moves no figure, and the node is not a real one: the Makefile now drops the capacitors on these body nets from the extraction of each cell that carries resistors.
 
 1.24 Resistors of the drawn OTA without EXTBlock
 ------------------------------------------------
 
 Magic's rppd generator writes the resistor body without the EXTBlock layer (111/0), which the kit's rules need in order to recognise a resistor, so the drawn OTA's four rppd resistors came out of Magic without it. layout/extblock.py now covers each resistor's poly with EXTBlock, 0.18 um to spare, after Magic writes the GDS, and the build fails when a cell listed as carrying resistors has none.
+
+1.25 First amplifier of the CMFB reference
+------------------------------------------
+
+The first cmref drove VBREF from its amplifier through an NMOS source follower. At ff_hot in the slow range VBREF sits at 0.16 V, so the follower's gate had to sit near 0.41 V, below the source of the amplifier's input pair (0.42 V), and the output common mode came out 77 to 111 mV low in a DC deck. The amplifier now sets the current of MPX into the diode MQD, so its output sits near VDDA minus one PMOS gate voltage at every corner. The compensation capacitor on that output was first an NMOS gate of 10 x 10 um: at 125 C its gate current (about 0.09 uA) unbalanced the 0.3 uA halves of the pair in the slow range and left IREP 11 mV from VCM, which put a tenth of the replica current through the 20 kOhm damping resistor. It is now a 1.3 pF MIM capacitor, and IREP sits within 0.3 mV of VCM there (scratch deck of cmref alone).
+
+1.26 Startup stopped inside a decision at ff_hot
+------------------------------------------------
+
+With the replica reference in place, the startup bench at ff_hot stopped in the fast range at 5.743 us, 1 ns after a rising clock edge, with a timestep too small (signoff sim startup at ff_hot). Through the reset hold the comparator decides on inputs near 0 V, and Newton ran away inside the regeneration although the time points there are forced every 100 ps (Design review of the modulator plan, finding 16); the run stopped at the same time again when repeated, and 4.9 us later with a largest step of 2 ns, so it is a numerical failure rather than a circuit event. The bench ran at a relative tolerance of 1e-3, against 1e-4 in every other bench but the loop runs; at 1e-4 it passes at tt, ss_cold and ff_hot in both ranges (ready 5.04 to 5.78 us). The loop benches keep 1e-3, with the window check and the DAC-edge count to catch a wrong decision.
+
+1.27 ota_loop staircase stopped at a clock edge
+-----------------------------------------------
+
+In the CI run of commit 2901b8b the staircase run of ota_loop at tt stopped with a timestep too small 0.4 ns after a rising clock edge (5.664 us). The staircase holds the comparator clock low, so its runs had no forced time points, but the latches of the clock phases still switch on every rising edge; the corner RC factor of the staircase (krc, 0.999992 at tt) had moved the moves by a few ps, enough to land a wide step on that edge. The staircase runs now carry the same forced points as the pulse runs, every 100 ps for 3.1 ns after each rising edge.
+
+1.28 Slow-range start of the CMFB reference in ota_alone
+--------------------------------------------------------
+
+ota_alone at ss_cold in the slow range read the output common mode 29.0 mV below VCM at the end of its mid-scale hold, 4.06 us into the run (CI run of commit 2901b8b). At power-up the compensation capacitor of cmref's amplifier is empty, so MPX is fully on, VBREF is high and the outputs are pulled down by up to 172 mV; the amplifier then charges the capacitor with its tail current, which is a quarter in the slow range, and the common mode comes within 10 mV of VCM about 3 us after the 1 us ramp. The bench now ends that hold 8 slow cycles later (6.56 us), and reads -0.36 mV there (signoff sim ota_alone at ss_cold). The startup row, with its 5 us ramp, is met at 5.78 us in both ranges, and the loop benches release RST_N once the common mode has settled.

@@ -84,10 +84,50 @@ Integrator1 now lies within 4.7 mV across corners, ranges and the step. Integrat
 
 The CI run of commit 5928e68 showed the same error under mismatch. In four of the eight ss_cold samples of loop_fast the output common mode lay 16.1, 13.5, 11.5 and 12.3 mV from VCM at the window start, against 1.8 to 8.8 mV in the other four and 6.0 mV in the nominal run, so those four stop at the window check. The DC deck above, run over the same eight seeded samples at ss_cold, gave integrator1 errors of 2.7 to 8.8 mV before the step (one sample gave no operating point), a spread of about 2.3 mV (one sigma) around the nominal 5.2 mV. Four VBREF units in parallel in place of one (same current density) left that spread unchanged (2.8 to 10.6 mV), so the mismatch comes from inside the OTA, where the stage-one target (MRN, MRP) and the sense pair (MS1, MS2, MR) are small devices, rather than from the VBREF unit.
 
-4 Next
-======
+4 Attempt two: VBREF from a replica of stage two
+=================================================
 
-The remaining terms are inside the OTA: the stage-one common-mode loop, which loses accuracy at 1.08 V and follows the input common mode, and integrator2's offset in the slow range. A second attempt should hold the stage-one outputs at their target independently of the supply and the input common mode (for instance a cascoded or replica-biased sense pair, with the sense tail out of triode at 1.08 V), and then keep the VBREF unit of attempt one. The small devices of the stage-one target and sense pair should grow for matching at the same time. This changes the drawn OTA, so its layout, DRC, LVS and both OTA rows follow.
+Both terms that attempt one left are errors in the current that M5 and M6 deliver, not in the sinks. A reference that follows that current carries them with it, so the second attempt takes VBREF from a replica of the whole second stage instead of from a fixed unit current:
 
-Two readings of the DC deck point the way. At ss_cold the stage-one outputs sit 20 mV below their target (0.470 V against 0.490 V): the sense tail MT has only 0.108 V across it and carries 32 uA in place of 40 uA, and MS1 and MS2 drain to VDDA while MR drains to the diode MPD, so at the same gate voltage the sense pair carries more current than MR. Draining MS1 and MS2 into a second diode like MPD moved every error by about -10 mV but left the supply slope near -20 mV per volt, so the slope has a further source that is not yet found. At tt the stage-one outputs move from 16 mV below their target at 1.08 V to 0.5 mV above it at 1.32 V, and with the second diode from 2.8 mV below to 14.9 mV above, about 65 mV per volt in both; over the same step the current of MRN, which sets the target, rises by 9%. The sense tail MT, whose drain follows the supply with the stage-one outputs, and the uncascoded MRN are the next suspects. Neither reading is an attempt on the row; no circuit was changed.
+- MQ5 and MQ6 in the OTA are M5 and M6 scaled by 1/20 (two of their 3 um fingers each), with their gates on the stage-one outputs. Their summed drain current leaves the OTA at a new port, IREP. Whatever moves the stage-one outputs (the supply, the input common mode, the corner, mismatch in the stage-one loop) moves this current with M5's.
+- A new leaf block, cmref, one for each integrator, sinks IREP in MQ7, the stage-two sinks scaled by 1/20, and holds the drain of MQ7 at VCM, where the sinks and M5 sit, so channel-length modulation of both devices is replicated. A small amplifier (an NMOS pair on IREP and VCM, 2.5 uA, with a 1.3 pF MIM capacitor as its dominant pole) drives MPX, whose current sets VBREF on the diode MQD. 5 kOhm from IREP to VCM, 20 kOhm in the slow range, damps the IREP node. The mirror MP1/MP2 runs at MPX's current density, so the amplifier balances with IREP at VCM.
+- The bias block loses its VBREF branch, and each CMFB takes VBREF from its own cmref.
+
+The first cut of the amplifier drove VBREF through a source follower; at ff_hot in the slow range VBREF (0.16 V) lay below what the pair's output could reach. A MOS capacitor on the amplifier's output leaked enough gate current at 125 C to move IREP by 11 mV, so the capacitor is MIM. A kick of 60 fC on VBREF (1.2 pF of CMFB capacitance on it) recovers within 20 to 60 ns in the fast range and 35 to 210 ns in the slow range, with 4 to 20% overshoot, at tt, ss_cold and ff_hot (scratch deck of cmref alone with an ideal IREP current).
+
+The DC deck of section 2, with this OTA schematic and cmref, gives errors within 0.6 mV before the step at every corner and range, and -1.9 to -6.1 mV after it; the step term that remains is the current that the 20 kOhm load draws from the outputs once they sit 100 mV above its far end, which the deck holds at 0.55 V.
+
+===========  ======  ==============  ==============
+Corner       Range   before (mV)     after (mV)
+===========  ======  ==============  ==============
+tt           fast    0.31            -1.85
+ss_cold      fast    -0.43           -2.02
+ff_hot       fast    0.16            -2.55
+tt           slow    -0.36           -4.58
+ss_cold      slow    -0.39           -3.80
+ff_hot       slow    -0.59           -6.09
+===========  ======  ==============  ==============
+
+cmfb_step (signoff sim at each corner, before the replica was drawn: OTA, cmref and bias from their schematics, CMFB and DAC switch extracted) then gave 2 cycles at tt and ff_hot and 4 at ss_cold, with every average within 5.9 mV of VCM:
+
+===========  ======  ==============  ==============  ==============  ==============
+Corner       Range   integrator1     integrator1     integrator2     integrator2
+                     before (mV)     after (mV)      before (mV)     after (mV)
+===========  ======  ==============  ==============  ==============  ==============
+tt           fast    1.11            0.04            1.82            1.28
+tt           slow    0.03            -0.70           4.27            4.29
+ss_cold      fast    -1.56           -1.35           0.13            -5.18
+ss_cold      slow    -1.80           -1.75           2.51            1.46
+ff_hot       fast    2.66            1.62            3.13            3.25
+ff_hot       slow    1.88            0.59            5.66            5.89
+===========  ======  ==============  ==============  ==============  ==============
+
+With the replica drawn into the OTA (DRC and LVS clean) and the OTA extracted, cmfb_step at ff_hot gives 2 cycles, and its averages differ from the schematic ones by at most 0.03 mV. loop_fast at ss_cold with the extracted OTA converts in the nominal run and in all eight mismatch samples (avg_error 0 to 0.0078), with the output common mode 0.8 to 5.4 mV from VCM at the window start, and no DAC edge outside its window. This attempt is taken into the product; the CI figures are in the README.
+
+5 Readings before attempt two
+=============================
+
+After attempt one the remaining terms lay inside the OTA: the stage-one common-mode loop, which loses accuracy at 1.08 V and follows the input common mode, and integrator2's offset in the slow range. Holding the stage-one outputs at their target independently of the supply and the input common mode was the first plan. Attempt two (section 4) makes that accuracy irrelevant to the CMFB instead, because its reference follows the current that stage one actually sets in M5 and M6.
+
+Two readings of the DC deck pointed to the stage-one loop. At ss_cold the stage-one outputs sit 20 mV below their target (0.470 V against 0.490 V): the sense tail MT has only 0.108 V across it and carries 32 uA in place of 40 uA, and MS1 and MS2 drain to VDDA while MR drains to the diode MPD, so at the same gate voltage the sense pair carries more current than MR. Draining MS1 and MS2 into a second diode like MPD moved every error by about -10 mV but left the supply slope near -20 mV per volt, so the slope has a further source that is not yet found. At tt the stage-one outputs move from 16 mV below their target at 1.08 V to 0.5 mV above it at 1.32 V, and with the second diode from 2.8 mV below to 14.9 mV above, about 65 mV per volt in both; over the same step the current of MRN, which sets the target, rises by 9%. The sense tail MT, whose drain follows the supply with the stage-one outputs, and the uncascoded MRN are the next suspects. Neither reading is an attempt on the row; no circuit was changed.
 
