@@ -78,7 +78,12 @@ vbit   bit_s 0 pulse(0 {vddd} {tclk+1n} 0.3n 0.3n {tclk-0.3n} {2*tclk})
 rbit   bit_s bit 50
 vbitb  bitb_s 0 pulse({vddd} 0 {tclk+1n} 0.3n 0.3n {tclk-0.3n} {2*tclk})
 rbitb  bitb_s bitb 50
-vrst   rst_s 0 pwl(0 {vddd} {tramp+0.5u} {vddd} {tramp+0.5u+1n} 0)
+* The resets open in the middle of a decision, so that integrator1's output
+* swings about zero. Opened on a decision edge, its mean sat half a DAC step
+* off zero, and integrator2 integrated that through R12 until it left its
+* swing (0.42 V a side after 38 cycles at ss, 1.08 V, -40 C).
+.param trel   = {(ceil((tramp + 0.5u)/tclk) + 0.5)*tclk + 1.15n}
+vrst   rst_s 0 pwl(0 {vddd} {trel} {vddd} {trel+1n} 0)
 rrst   rst_s rst 1k
 
 xint1  inp inn o1p o1n s1p s1n s1p s1n bit bitb vrefp vrefn vcm vbn
