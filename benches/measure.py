@@ -448,7 +448,10 @@ PULSE_SPACING = 2
 FIRST_PULSE = {"1": 0, "2": 8}
 PULSE_CYCLES = 16
 HOLDS = 5
-HOLD_CYCLES = 3
+
+# The CMFB swaps its sampling capacitors every cycle, so the ripple repeats
+# every two cycles and each hold is averaged over its last two.
+HOLD_CYCLES = 2
 
 
 def bench_ota_loop(folder):

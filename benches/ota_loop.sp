@@ -43,7 +43,7 @@ ota_loop: integrator loop gain by pulse injection and OTA gain from a staircase
 * Staircase plan, mode 1
 * ------------------------------------------------------------------------------
 * Held levels of the differential output: -0.72, -0.31, 0, 0.31 and 0.76 V,
-* each held for four cycles, of which the last three are averaged. A move
+* each held for four cycles, of which the last two are averaged. A move
 * drives 12.5 uA into each summing node, kmove a volt: integrator1 falls with
 * its inputs swapped and rises with DAC1 at zero. Integrator2 goes first, with
 * integrator1 at zero: it holds with DAC2 at one against rbal2 and rises with

@@ -75,21 +75,54 @@ At ss, 1.08 V and -40 C with bcs passives, the static DAC1 current through the s
 
 loop_fast printed both integrator swings at both passive crossings: at rho 0.61 (ss_bcs_cold) 0.202 V and 0.229 V a side, at rho 1.63 (ff_wcs_hot) 0.123 V and 0.122 V, all within the 0.31 V of architecture section 7 at 0.5 FS DC. The swing at -6 dBFS with a tone, which design review finding 2 computes, needs the model and is not run here.
 
-4 Reruns on commit 2901b8b
+4 Reruns on commit bb95af0
 ==========================
 
-Commit 2901b8b takes VBREF from a replica of stage two (cmref, Attempts on the CMFB settling row, section 4) and times the ota_loop staircase from the RC of Rd and a bank unit measured at the corner (printed as rc_ratio, the RC against tt). ota_loop at the four crossings and loop_fast at ss_bcs_cold were rerun with ``signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0``, each in its own copy of the working tree of that commit (OTA, CMFB and DAC switch extracted, cmref, bias and the other blocks from their schematics). The other crossing results of section 2 were not rerun after the change.
+Commit bb95af0 takes VBREF from a replica of stage two (cmref, Attempts on the CMFB settling row, section 4) and times the ota_loop staircase from the RC of Rd and a bank unit measured at the corner (printed as rc_ratio, the RC against tt). Every case of section 2 was rerun with ``signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0`` in a clean clone of that commit, each case in its own copy, all fifteen side by side (OTA, CMFB and DAC switch extracted, cmref, bias and the other blocks from their schematics). The table gives the cases other than ota_loop.
+
+=============  ===============  ==========================================================  =======
+Bench          Corner           Figures                                                     Verdict
+=============  ===============  ==========================================================  =======
+dac_switch     ss_typ_cold      Ron 53.4 ohm                                                met
+dac_switch     ff_typ_hot_low   Ron 36.2 ohm                                                met
+cmfb_step      ss_typ_cold      38 cycles: integrator2 leaves its swing (section 4.1)       bench
+                                                                                            defect
+cmfb_step      ff_typ_hot_low   2 cycles; common mode 1.2 to 4.5 mV from VCM before the     met
+                                step
+startup        ss_typ_cold      ready 5.78 us (slow range; 5.12 us fast); IBIAS pin         met
+                                0.4213 V, 0.6587 V of headroom
+startup        ff_typ_hot_low   ready 5.78 us (slow range; 5.04 us fast); IBIAS pin         met
+                                0.2694 V, 0.8106 V of headroom; MB0 carries 0.99969 of
+                                IBIAS in the fast range
+loop_fast      ss_bcs_cold      avg_error 0.000, power 1.313 mW, common mode 2.9 mV at the  miss
+                                window start, 0 DAC edges outside the window; peaks
+                                0.288 V (integrator1) and 0.347 V (integrator2) a side;
+                                reset residue 19.3 mV in integrator1
+loop_fast      ff_wcs_hot       avg_error 0.0078, power 1.382 mW, common mode 3.2 mV,       met
+                                0 DAC edges outside; peaks 0.124 and 0.123 V; reset
+                                residue 0.29 mV
+retime_hold    ss_typ_cold      hold margin 377 ps, 0 bit edges outside the window          met
+retime_hold    ff_typ_hot_low   hold margin 216.5 ps, 0 bit edges outside                   met
+retime_hold    ff_fast_cold     hold margin 157 ps, 0 bit edges outside                     met
+=============  ===============  ==========================================================  =======
+
+The table gives ota_loop at the four crossings.
 
 ===============  ========  ===========  ===========  ==========  ==========  ==========  ==========
 Corner           rc_ratio  Gain fast    Swing fast   Gain slow   Swing slow  PM fast     PM slow
                            (dB)         (dB)         (dB)        (dB)        (deg)       (deg)
 ===============  ========  ===========  ===========  ==========  ==========  ==========  ==========
-ss_typ_cold      0.7935    68.70        66.00        68.00       65.81       77.51       83.39
-ff_typ_hot_low   1.3072    50.16        43.73        62.54       59.84       71.73       77.63
-ss_bcs_cold      0.6145    68.44        64.69        67.41       65.89       75.63       81.55
-ff_wcs_hot       1.6383    50.30        43.77        63.00       60.07       75.47       80.27
+ss_typ_cold      0.7935    68.68        65.11        67.86       66.74       77.51       83.39
+ff_typ_hot_low   1.3072    50.17        43.73        62.54       59.75       71.73       77.63
+ss_bcs_cold      0.6145    68.40        63.75        67.34       66.89       75.63       81.55
+ff_wcs_hot       1.6383    50.31        43.73        63.03       59.88       75.47       80.27
 ===============  ========  ===========  ===========  ==========  ==========  ==========  ==========
 
-Gain and swing are integrator1's, the lower of the two integrators at every corner; the phase margins are the lower of the two. The held levels now land at -0.36 and +0.38 to +0.40 V a side at every corner, so the staircase defect of section 3.1 is mended. Its rows at the two -40 C crossings are met. At ff, 1.08 V and 125 C the amplifier itself falls short: 50.2 dB at mid-scale in the fast range. A DC deck of the OTA at that corner puts the cascode M1C at 37 mV of drain voltage against 195 mV of saturation voltage. At 1.08 V the stage-one outputs sit one M5 gate voltage (0.47 V) below VDDA, while the tail (0.32 V, set by VCM less the input pair's gate voltage), the input pair and the cascode need 0.69 V under them. The case stands in the pending list as crossing_ota_gain_hot_low.
+Gain and swing are integrator1's, the lower of the two integrators at every corner; the phase margins are the lower of the two. The holds are read with the two-cycle average of Design failures, 1.30, from the waveforms of these runs; the three-cycle average of the bench as run read the swing up to 0.9 dB away from these (66.00 against 65.11 dB in the fast range at ss_typ_cold). The held levels land at -0.36 and +0.38 to +0.40 V a side at every corner, so the staircase defect of section 3.1 is mended. Its rows at the two -40 C crossings are met. At ff, 1.08 V and 125 C the amplifier itself falls short: 50.2 dB at mid-scale in the fast range. A DC deck of the OTA at that corner puts the cascode M1C at 37 mV of drain voltage against 195 mV of saturation voltage. At 1.08 V the stage-one outputs sit one M5 source-gate voltage (0.47 V) below VDDA, while the tail (0.32 V, set by VCM less the input pair's gate voltage), the input pair and the cascode need about 0.69 V under them. Three attempts to mend it are recorded in Attempts on the OTA gain at ff, 1.08 V, 125 C, and the case stands in the pending list as crossing_ota_gain_hot_low with their best figure.
 
-loop_fast at ss_bcs_cold (rho 0.61) converts with avg_error 0.000, power 1.313 mW, the common mode 2.9 mV from VCM at the window start and 0 DAC edges outside the window. The reset residue is 19.3 mV in integrator1 (21.7 mV before the change), within the project's 20 mV. The integrator peaks are 0.288 V (integrator1) and 0.347 V (integrator2) a side, against 0.202 and 0.229 V in the run of section 2: the bitstream holds runs of up to ten ones in the first half of the window, where integrator2 swings 0.67 V differentially, and the more regular pattern of the second half peaks near 0.2 V. At rho 0.61 every loop coefficient is 1.64 times its nominal value, so the swing row, 0.31 V a side, is missed there; the case stands in the pending list as crossing_swing, and the model's sweep over rho, which is not built yet, is where the swing at the passive crossings is to be read against amplitude.
+The reset residue at rho 0.61 is 19.3 mV in integrator1 (21.7 mV in the run of section 2), within the project's 20 mV, so the case of section 3.2 is met. The integrator peaks at rho 0.61 are 0.288 V (integrator1) and 0.347 V (integrator2) a side, against 0.202 and 0.229 V in the run of section 2: the bitstream holds runs of up to ten ones in the first half of the window, where integrator2 swings 0.67 V differentially, and the more regular pattern of the second half peaks near 0.2 V. At rho 0.61 every loop coefficient is 1.64 times its nominal value, so the swing row, 0.31 V a side, is missed there; the case stands in the pending list as crossing_swing, and the model's sweep over rho, which is not built yet, is where the swing at the passive crossings is to be read against amplitude.
+
+4.1 cmfb_step at ss_typ_cold
+----------------------------
+
+cmfb_step runs both integrators open, with the DACs alternating each cycle. Its resets opened on a decision edge, so integrator1's mean output sat half a DAC step off zero, and integrator2 integrated that mean through R12 until it left its swing and took its common mode 46 mV below VCM (Design failures, 1.29). With the resets opened in the middle of a decision, the mended bench gives 4 cycles at ss_typ_cold and 2 cycles at ff_typ_hot_low (``signoff sim`` of each crossing on commit 554b1cb), and 2 cycles at tt.

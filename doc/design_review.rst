@@ -167,7 +167,7 @@ ss_cold  68.26             65.44                51.51
 ff_hot   64.57             61.23                30.31
 =======  ================  ===================  ==================
 
-The OTA alone, with integrator1's 20 kOhm load, gives at least 62.89 dB at ff_hot across the same held levels (row ota_alone_gain of the OTA's own sign-off, extracted layout). At ss, 1.08 V and -40 C the amplifier keeps 65.44 dB across the swing. At ff, 1.08 V and 125 C, a crossing corner outside CI, it falls to 50.2 dB (Crossing corners, section 4).
+The OTA alone, with integrator1's 20 kOhm load, gives at least 62.89 dB at ff_hot across the same held levels (row ota_alone_gain of the OTA's own sign-off, extracted layout). At ss, 1.08 V and -40 C the amplifier keeps 65.44 dB across the swing. At ff, 1.08 V and 125 C, a crossing corner outside CI, it falls to 50.2 dB (Crossing corners, section 4). Three attempts to mend that are recorded in Attempts on the OTA gain at ff, 1.08 V, 125 C; the best gives 61.7 dB at mid-scale and 57.1 dB across the held levels there and is not taken.
 
 5 IBIAS pin compliance
 ======================

@@ -146,3 +146,13 @@ In the CI run of commit 2901b8b the staircase run of ota_loop at tt stopped with
 --------------------------------------------------------
 
 ota_alone at ss_cold in the slow range read the output common mode 29.0 mV below VCM at the end of its mid-scale hold, 4.06 us into the run (CI run of commit 2901b8b). At power-up the compensation capacitor of cmref's amplifier is empty, so MPX is fully on, VBREF is high and the outputs are pulled down by up to 172 mV; the amplifier then charges the capacitor with its tail current, which is a quarter in the slow range, and the common mode comes within 10 mV of VCM about 3 us after the 1 us ramp. The bench now ends that hold 8 slow cycles later (6.56 us), and reads -0.36 mV there (signoff sim ota_alone at ss_cold). The startup row, with its 5 us ramp, is met at 5.78 us in both ranges, and the loop benches release RST_N once the common mode has settled.
+
+1.29 cmfb_step: integrator2 ran out of swing at ss, 1.08 V, -40 C
+-----------------------------------------------------------------
+
+At the crossing corner ss_typ_cold (typical passives) cmfb_step gave 38 cycles for integrator2 in the fast range, with its common mode 46 mV below VCM at the end, against 4 cycles in the crossing run of commit 5928e68 (``signoff sim crossings/crossings.toml cmfb_step --corner ss_typ_cold`` on commit bb95af0). The common-mode loop was not at fault. The bench runs both integrators open, with the DACs alternating each cycle, and its resets opened on a decision edge, so integrator1's output swung between zero and one DAC step and its mean sat about half a step (46 mV differential) off zero. Integrator2 integrated that mean through R12, its differential output reached -0.85 V, and the low output pulled the common mode down. At the CI corners the same drift was slower and stayed inside the swing for the 40 cycles read. The resets now open in the middle of a decision, which leaves integrator1's mean at 0.6 mV at tt and 10.7 mV at ss_typ_cold, and cmfb_step gives 2 cycles at tt and 4 cycles at ss_typ_cold (signoff sim of each on commit 554b1cb).
+
+1.30 ota_loop averaged its holds over three cycles
+--------------------------------------------------
+
+The CMFB swaps its sampling capacitors every cycle, and at a held output level its charge sharing pulls the outputs together once a cycle, so the held outputs ripple by 20 to 170 mV peak to peak and the ripple repeats every two cycles. ota_loop averaged each hold over its last three cycles, which takes one phase of the CMFB twice; in the staircase of the ota_loop run at tt (schematic OTA, commit bb95af0) the input error of integrator1 read 143.6, 127.4 and 143.4 uV over the three cycles of one hold. Read again from the waveforms of the crossing runs, the swing figures move by up to 0.9 dB between a three-cycle and a two-cycle average (66.00 and 65.11 dB at ss_typ_cold in the fast range). ota_alone already averaged an even number of cycles. ota_loop now averages the last two cycles of every hold, and its test staircase carries a ripple at half the clock rate, which a three-cycle average misreads.

@@ -188,9 +188,10 @@ def test_secant_gains_reject_wrong_sign_and_close_levels():
         measure.secant_gains(LEVELS[::-1], errors[::-1])
 
 
-def staircase(period, levels, gains, ripple=2e-3):
+def staircase(period, levels, gains, ripple=2e-3, swap=0.0):
     """Output and error of an integrator held at each level for four periods,
-    with a clocked ripple on both."""
+    with a clocked ripple on both, and swap of it at half the clock rate, as
+    the CMFB's alternating capacitors give."""
     step = period / 200
     time = np.arange(0, (7.3 * len(levels) + 4) * period, step)
     errors = held_errors(levels, gains)
@@ -207,7 +208,9 @@ def staircase(period, levels, gains, ripple=2e-3):
         error[holding] = value
         stops.append(stop)
     phase = 2 * np.pi * time / period
-    return time, output + ripple * np.sin(phase), error + 5 * ripple * np.cos(phase), stops
+    output = output + ripple * np.sin(phase) + swap * ripple * np.sin(phase / 2)
+    error = error + 5 * ripple * np.cos(phase) + 5 * swap * ripple * np.cos(phase / 2 + 0.3)
+    return time, output, error, stops
 
 
 def test_hold_means_remove_the_ripple():
@@ -220,6 +223,21 @@ def test_hold_means_remove_the_ripple():
     # averaging over a part of a period leaves the ripple in: the holds end at
     # different clock phases, so the secants are misread or lose their sign
     levels, errors = measure.hold_means(time, output, error, stops, FAST, 2.5)
+    try:
+        _, secants = measure.secant_gains(levels, errors)
+    except MeasureError:
+        return
+    assert not np.allclose(secants, gains, rtol=0.05)
+
+
+def test_hold_means_over_the_cmfb_period():
+    gains = [1500, 3000, 2500, 1200]
+    time, output, error, stops = staircase(FAST, LEVELS, gains, swap=1.0)
+    levels, errors = measure.hold_means(time, output, error, stops, FAST, measure.HOLD_CYCLES)
+    _, secants = measure.secant_gains(levels, errors)
+    assert np.allclose(secants, gains, rtol=0.01)
+    # three cycles take one phase of the CMFB twice
+    levels, errors = measure.hold_means(time, output, error, stops, FAST, 3)
     try:
         _, secants = measure.secant_gains(levels, errors)
     except MeasureError:
@@ -293,7 +311,7 @@ def write_ota_case(folder, loops, gains, peak=0.05):
         for stage in ("1", "2"):
             centre = gains[(mode, stage)]
             time, output, error, stops = staircase(period, LEVELS, [0.6 * centre, centre, centre,
-                                                                    0.7 * centre])
+                                                                    0.7 * centre], swap=1.0)
             columns.setdefault("time", time + (0 if stage == "1" else 0))
             columns[f"v(o{stage}p)"] = 0.55 + output / 2
             columns[f"v(o{stage}n)"] = 0.55 - output / 2

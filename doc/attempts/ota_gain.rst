@@ -74,7 +74,7 @@ For the slow range, an NMOS switch alone in series with the added Miller capacit
 3.2 Figures of the bench
 ------------------------
 
-The ota_loop bench now reads the DC gain from held output levels. Each integrator is walked over five levels from -0.72 to +0.76 V differential, every level is held with no net current into the summing nodes for four cycles, and output and summing-node error are averaged over the last three, which removes the clocked ripple. The loop gain comes from four short pulses injected at each amplifier input about a static operating point, combined with signs + - - + so that the ripple and a linear drift cancel, and Fourier transformed. The readout was checked on an ideal amplifier of known gain in place of the OTA, with the same bench, passives, switches and clocked CMFB: 60.0 dB read as 60.21 dB (integrator1) and 60.35 dB (integrator2), and 70.0 dB as 70.39 and 70.49 dB. The held levels read high by 0.2 to 0.5 dB, mostly because the summing node leaks through Rin during a hold and the amplifier's own bandwidth then adds to the error it reads. The pulse readout agreed with an AC analysis of the scratch integrator within 0.2 deg and 1% in crossing.
+The ota_loop bench now reads the DC gain from held output levels. Each integrator is walked over five levels from -0.72 to +0.76 V differential, every level is held with no net current into the summing nodes for four cycles, and output and summing-node error are averaged over the last three (the last two since Design failures, 1.30), which removes the clocked ripple. The loop gain comes from four short pulses injected at each amplifier input about a static operating point, combined with signs + - - + so that the ripple and a linear drift cancel, and Fourier transformed. The readout was checked on an ideal amplifier of known gain in place of the OTA, with the same bench, passives, switches and clocked CMFB: 60.0 dB read as 60.21 dB (integrator1) and 60.35 dB (integrator2), and 70.0 dB as 70.39 and 70.49 dB. The held levels read high by 0.2 to 0.5 dB, mostly because the summing node leaks through Rin during a hold and the amplifier's own bandwidth then adds to the error it reads. The pulse readout agreed with an AC analysis of the scratch integrator within 0.2 deg and 1% in crossing.
 
 The table gives the figures of the schematic (signoff sim of ota_loop at each corner). The gain is the lowest of both integrators and both ranges, the gain across the swing the lowest secant between held levels out to about +-0.36 V a side, and the margins the lower integrator of each range.
 
