@@ -5,7 +5,7 @@
 1 Findings
 ==========
 
-The table lists each finding of the design review of the modulator plan (numbered as there, findings 1 to 8 from the review of the plan and 9 to 16 from the review of the first cut), each case of the second review that the project had already answered (R2), and the lesser remarks, with the run or test that covers it. "CI run" means the CI run of commit 93034ad, in which the OTA, the CMFB and the DAC switch are simulated from their extracted layouts and every other block from its schematic. A finding is marked done only where its run has been made in full.
+The table lists each finding of the design review of the modulator plan (numbered as there, findings 1 to 8 from the review of the plan and 9 to 16 from the review of the first cut), each case of the second review that the project had already answered (R2), and the lesser remarks, with the run or test that covers it. "CI run" means the CI run of commit 8568a38, in which the OTA, the CMFB and the DAC switch are simulated from their extracted layouts and every other block from its schematic. A finding is marked done only where its run has been made in full.
 
 =====  =============================================  ========  ====================================================  ======
 No.    Failing case                                   Severity  Fix, and the test or run that covers it               Status
@@ -16,7 +16,7 @@ No.    Failing case                                   Severity  Fix, and the tes
                                                                 stand in the pending list
 2      integrators overload at rho 0.61               high      a1 0.2 and stage 2 scaled by 6 in the banks; the      open
                                                                 OTA gain row reads held outputs out to +-0.36 V a
-                                                                side (61.23 dB lowest, CI run); loop_fast at ss,
+                                                                side (61.27 dB lowest, CI run); loop_fast at ss,
                                                                 1.08 V, -40 C with bcs passives prints both
                                                                 swings (Crossing corners); the clipped model is
                                                                 not built yet
@@ -106,25 +106,25 @@ The two differ by one step of the 256-cycle window (2/256), a shift of the windo
 3.1 Every loop run of the CI run
 --------------------------------
 
-The table gives ngspice's statistics of every loop run of the CI run of commit 93034ad (Gear integration, KLU, relative tolerance 1e-3, time points forced through each decision, dsm_ctrl through d_cosim and Icarus, OTA, CMFB and DAC switch extracted, cmref and the other blocks from their schematics). Up to fourteen loop runs and the other benches ran side by side on eight cores, so the CPU times are stretched by the load; the iteration counts are within 0.1% of those of the CI run of commit 5928e68, before cmref was added.
+The table gives ngspice's statistics of every loop run of the CI run of commit 8568a38 (Gear integration, KLU, relative tolerance 1e-3, time points forced through each decision, dsm_ctrl through d_cosim and Icarus, OTA, CMFB and DAC switch extracted, cmref and the other blocks from their schematics). Up to fourteen loop runs and the other benches ran side by side on eight cores, so the CPU times (total analysis time) are stretched by the load; the iteration counts are within 0.1% of those of the CI run of commit 5928e68, before cmref was added.
 
 =================  =======  ========  ========  ==========  =========  =======  ==========  ========  =======
 Run                CPU (s)  Accepted  Rejected  Iterations  avg_error  CM (mV)  Reset (mV)  Peak (V)  Edges
 =================  =======  ========  ========  ==========  =========  =======  ==========  ========  =======
-loop_fast tt       975.0    99709     4765      313347      0.000000   2.898    0.815       0.1482    0
-loop_fast ss_cold  1024.1   98094     3467      320148      0.000000   2.190    14.624      0.1758    0
-loop_fast ff_hot   874.8    100070    4668      300659      0.000000   4.243    0.371       0.1547    0
-ss_cold sample 1   885.1    98522     3291      319247      0.000000   2.599    15.003      0.1726    0
-ss_cold sample 2   887.5    98069     3553      320410      0.007812   3.008    13.835      0.1734    0
-ss_cold sample 3   849.9    97983     3561      318701      0.000000   3.364    13.956      0.1781    0
-ss_cold sample 4   860.0    98088     3229      319579      0.000000   4.833    13.863      0.1554    0
-ss_cold sample 5   835.6    98869     3826      322547      0.000000   5.526    13.113      0.1742    0
-ss_cold sample 6   868.1    98316     3719      322386      0.000000   0.824    15.406      0.1719    0
-ss_cold sample 7   812.8    97611     3425      316843      0.007812   1.801    15.641      0.1703    0
-ss_cold sample 8   835.2    98189     3749      321693      0.000000   1.189    14.466      0.1608    0
-loop_slow tt       781.8    93460     4336      292044      0.000000   6.103    0.734       0.1891    0
-loop_slow ss_cold  784.9    92504     3845      303813      0.000000   3.961    12.788      0.1866    0
-loop_slow ff_hot   624.5    93739     4309      281325      0.000000   8.258    0.205       0.1855    0
+loop_fast tt       775.5    99708     4765      313346      0.000000   2.898    0.815       0.1482    0
+loop_fast ss_cold  771.5    98102     3466      320128      0.000000   2.190    14.624      0.1758    0
+loop_fast ff_hot   659.9    100075    4669      300565      0.000000   4.243    0.371       0.1547    0
+ss_cold sample 1   679.9    98538     3291      319289      0.000000   2.599    15.003      0.1726    0
+ss_cold sample 2   666.6    98059     3550      320414      0.007812   3.008    13.835      0.1734    0
+ss_cold sample 3   629.4    97998     3561      318745      0.000000   3.364    13.956      0.1781    0
+ss_cold sample 4   606.3    98104     3227      319494      0.000000   4.833    13.863      0.1554    0
+ss_cold sample 5   676.1    98865     3825      322524      0.000000   5.526    13.113      0.1742    0
+ss_cold sample 6   685.4    98287     3710      322251      0.000000   0.824    15.406      0.1719    0
+ss_cold sample 7   635.0    97617     3426      316856      0.007812   1.801    15.641      0.1703    0
+ss_cold sample 8   677.4    98189     3753      321879      0.000000   1.189    14.466      0.1608    0
+loop_slow tt       616.6    93467     4337      292092      0.000000   6.103    0.734       0.1891    0
+loop_slow ss_cold  656.8    92477     3842      303544      0.000000   3.961    12.788      0.1866    0
+loop_slow ff_hot   605.2    93743     4310      281314      0.000000   8.258    0.205       0.1855    0
 =================  =======  ========  ========  ==========  =========  =======  ==========  ========  =======
 
 CM is the output common mode against VCM at the window start; Reset the largest differential integrator output in the last reset cycle; Peak the largest integrator output per side about VCM over the window; Edges the DAC edges more than 3 ns after a falling clock edge.
@@ -132,7 +132,7 @@ CM is the output common mode against VCM at the window start; Reset the largest 
 3.2 A loop run alone
 --------------------
 
-loop_fast at tt was run alone on the machine, one ngspice and nothing beside it, with ``signoff sim`` in a clean clone of commit 5928e68 after its CI run. It took 484.0 s of CPU (total analysis time), of which 429.5 s went to loading the matrix (device evaluation), 21.3 s to factoring and 6.1 s to solving, for 99631 accepted and 4713 rejected time points and 313689 iterations, the same counts as in the CI run. The target of 6 minutes (360 s) is missed by 34%. Nine tenths of the time is the evaluation of the PSP devices, about 150 time points a clock period, most of them forced through the decisions (finding 16) and on the DAC edges. The same run of commit 93034ad, after its CI run and with no other simulation beside it (the test suite ran for 24 s during it), took 810.6 s with 313347 iterations; it was made in a later session, so the two CPU times are not compared (Attempts on the CPU time of a loop run). The row stands in the pending list as loop_run_cpu.
+loop_fast at tt was run alone on the machine, one ngspice and nothing beside it, with ``signoff sim`` in a clean clone of commit 5928e68 after its CI run. It took 484.0 s of CPU (total analysis time), of which 429.5 s went to loading the matrix (device evaluation), 21.3 s to factoring and 6.1 s to solving, for 99631 accepted and 4713 rejected time points and 313689 iterations, the same counts as in the CI run. The target of 6 minutes (360 s) is missed by 34%. Nine tenths of the time is the evaluation of the PSP devices, about 150 time points a clock period, most of them forced through the decisions (finding 16) and on the DAC edges. The same run of commit 8568a38, which adds the two cmref blocks and the OTA's replica, took 572.5 s (508.9 s of matrix load, 24.0 s of factoring, 7.1 s of solving) for 99708 accepted and 4765 rejected time points and 313346 iterations, alone on the machine in a clean clone after its CI run; it was made in a later session, so the two CPU times are not compared (Attempts on the CPU time of a loop run). The row stands in the pending list as loop_run_cpu.
 
 3.3 Levers
 ----------
@@ -152,7 +152,7 @@ forced points from a sine source, step set by the          4% less CPU at the sa
 truncation error
 =========================================================  ===================================================
 
-CI took 3238 s of wall time in the run of commit 93034ad, inside the 60 minutes and above the 30 aimed at; it was 2065 s in the run of commit 5928e68, and the startup bench, now at a relative tolerance of 1e-4 (Design failures, 1.26), spends 759 to 772 s of CPU on its fast-range run at each corner of the later run.
+CI took 2879 s of wall time in the run of commit 8568a38, inside the 60 minutes and above the 30 aimed at; it was 2065 s in the run of commit 5928e68, and the startup bench, now at a relative tolerance of 1e-4 (Design failures, 1.26), spends 790 to 888 s of CPU on its fast-range run at each corner of the later run.
 
 4 Amplifier gain across the swing
 =================================
@@ -162,17 +162,17 @@ The gain rows read held output levels of each integrator in both ranges, out to 
 =======  ================  ===================  ==================
 Corner   ota_gain (dB)     ota_gain_swing (dB)  ugbw (MHz)
 =======  ================  ===================  ==================
-tt       67.28             61.51                37.91
-ss_cold  68.26             65.44                51.51
-ff_hot   64.57             61.23                30.31
+tt       67.41             61.39                37.91
+ss_cold  68.24             66.31                51.51
+ff_hot   64.57             61.27                30.31
 =======  ================  ===================  ==================
 
-The OTA alone, with integrator1's 20 kOhm load, gives at least 62.89 dB at ff_hot across the same held levels (row ota_alone_gain of the OTA's own sign-off, extracted layout). At ss, 1.08 V and -40 C the amplifier keeps 65.44 dB across the swing. At ff, 1.08 V and 125 C, a crossing corner outside CI, it falls to 50.2 dB (Crossing corners, section 4). Three attempts to mend that are recorded in Attempts on the OTA gain at ff, 1.08 V, 125 C; the best gives 61.7 dB at mid-scale and 57.1 dB across the held levels there and is not taken.
+The OTA alone, with integrator1's 20 kOhm load, gives at least 62.89 dB at ff_hot across the same held levels (row ota_alone_gain of the OTA's own sign-off, extracted layout). At ss, 1.08 V and -40 C the amplifier keeps 66.31 dB across the swing. At ff, 1.08 V and 125 C, a crossing corner outside CI, it falls to 50.2 dB (Crossing corners, section 4). Three attempts to mend that are recorded in Attempts on the OTA gain at ff, 1.08 V, 125 C; the best gives 61.7 dB at mid-scale and 57.1 dB across the held levels there and is not taken.
 
 5 IBIAS pin compliance
 ======================
 
-The startup bench feeds IBIAS from a PMOS mirror on VDDA with 0.1 pF on the pin. The CI run of commit 93034ad gives:
+The startup bench feeds IBIAS from a PMOS mirror on VDDA with 0.1 pF on the pin. The CI run of commit 8568a38 gives:
 
 =======  ===========  ==============  ============  =====================
 Corner   Pin, fast    Headroom, fast  Pin, slow     MB0 share, fast

@@ -95,7 +95,7 @@ The local common-mode loop of stage one first crossed 8.8 MHz with 43 to 49 deg 
 1.18 Duplicate time stamps in wrdata files
 ------------------------------------------
 
-At wrdata's default precision two close time points of ota_loop were printed with the same time, and the waveform reader rejected the file, as it must. ota_loop and cmfb_step now set numdgt to 12. The loop benches, which kept the default, met the same failure in the CI run of commit 2901b8b (loop_fast at ss_cold in sample 3, loop_slow at ff_hot: two points under 1e-15 s apart near 41.56 us); they now set numdgt to 15.
+At wrdata's default precision two close time points of ota_loop were printed with the same time, and the waveform reader rejected the file, as it must. ota_loop and cmfb_step now set numdgt to 12. The loop benches, which kept the default, met the same failure in a CI run of the circuits of commit 46bb425 before this fix (loop_fast at ss_cold in sample 3, loop_slow at ff_hot: two points under 1e-15 s apart near 41.56 us); they now set numdgt to 15.
 
 1.19 C0 kicked integrator2's summing node
 -----------------------------------------
@@ -115,7 +115,7 @@ A cmfb_alone run at tt stopped with a timestep too small on vcm at a clock edge,
 1.22 Common-mode error after the VCM step at ff_hot
 ---------------------------------------------------
 
-With the OTA and the CMFB extracted, cmfb_step at ff_hot gave 38 cycles, against 20, because integrator1's output common mode settled within about 7 cycles to 10.1 to 10.5 mV below VCM, just outside the 10 mV band that the bench judges, and four of the eight ss_cold samples of loop_fast stopped at the window check with 11.5 to 16.1 mV (CI run of commit 5928e68). The SC CMFB holds each output at VCM plus the difference between the gate voltage that the sinks need and VBREF, and VBREF was the diode of one sink unit at a fixed unit current: it followed neither the current that stage one set in M5 and M6 (which moved with the supply, the input common mode and mismatch in the stage-one loop) nor the drain voltage of the sinks (Attempts on the CMFB settling row, sections 2 and 3). VBREF now comes from a replica of the second stage held at VCM, one for each integrator (the same document, section 4): cmfb_step gives 2, 4 and 2 cycles at tt, ss_cold and ff_hot with the OTA extracted, and all eight ss_cold samples pass the window check (0.8 to 5.5 mV), in the CI run of commit 93034ad.
+With the OTA and the CMFB extracted, cmfb_step at ff_hot gave 38 cycles, against 20, because integrator1's output common mode settled within about 7 cycles to 10.1 to 10.5 mV below VCM, just outside the 10 mV band that the bench judges, and four of the eight ss_cold samples of loop_fast stopped at the window check with 11.5 to 16.1 mV (CI run of commit 5928e68). The SC CMFB holds each output at VCM plus the difference between the gate voltage that the sinks need and VBREF, and VBREF was the diode of one sink unit at a fixed unit current: it followed neither the current that stage one set in M5 and M6 (which moved with the supply, the input common mode and mismatch in the stage-one loop) nor the drain voltage of the sinks (Attempts on the CMFB settling row, sections 2 and 3). VBREF now comes from a replica of the second stage held at VCM, one for each integrator (the same document, section 4): cmfb_step gives 2, 4 and 2 cycles at tt, ss_cold and ff_hot with the OTA extracted, and all eight ss_cold samples pass the window check (0.8 to 5.5 mV), in the CI run of commit 8568a38.
 
 1.23 Floating resistor bodies in the OTA extraction
 ---------------------------------------------------
@@ -140,12 +140,12 @@ With the replica reference in place, the startup bench at ff_hot stopped in the 
 1.27 ota_loop staircase stopped at a clock edge
 -----------------------------------------------
 
-In the CI run of commit 2901b8b the staircase run of ota_loop at tt stopped with a timestep too small 0.4 ns after a rising clock edge (5.664 us). The staircase holds the comparator clock low, so its runs had no forced time points, but the latches of the clock phases still switch on every rising edge; the corner RC factor of the staircase (krc, 0.999992 at tt) had moved the moves by a few ps, enough to land a wide step on that edge. The staircase runs now carry the same forced points as the pulse runs, every 100 ps for 3.1 ns after each rising edge.
+In a CI run of the circuits of commit 46bb425 before this fix, the staircase run of ota_loop at tt stopped with a timestep too small 0.4 ns after a rising clock edge (5.664 us). The staircase holds the comparator clock low, so its runs had no forced time points, but the latches of the clock phases still switch on every rising edge; the corner RC factor of the staircase (krc, 0.999992 at tt) had moved the moves by a few ps, enough to land a wide step on that edge. The staircase runs now carry the same forced points as the pulse runs, every 100 ps for 3.1 ns after each rising edge.
 
 1.28 Slow-range start of the CMFB reference in ota_alone
 --------------------------------------------------------
 
-ota_alone at ss_cold in the slow range read the output common mode 29.0 mV below VCM at the end of its mid-scale hold, 4.06 us into the run (CI run of commit 2901b8b). At power-up the compensation capacitor of cmref's amplifier is empty, so MPX is fully on, VBREF is high and the outputs are pulled down by up to 172 mV; the amplifier then charges the capacitor with its tail current, which is a quarter in the slow range, and the common mode comes within 10 mV of VCM about 3 us after the 1 us ramp. The bench now ends that hold 8 slow cycles later (6.56 us), and reads -0.36 mV there (signoff sim ota_alone at ss_cold). The startup row, with its 5 us ramp, is met at 5.78 us in both ranges, and the loop benches release RST_N once the common mode has settled.
+ota_alone at ss_cold in the slow range read the output common mode 29.0 mV below VCM at the end of its mid-scale hold, 4.06 us into the run (a CI run of the circuits of commit 46bb425 before this fix). At power-up the compensation capacitor of cmref's amplifier is empty, so MPX is fully on, VBREF is high and the outputs are pulled down by up to 172 mV; the amplifier then charges the capacitor with its tail current, which is a quarter in the slow range, and the common mode comes within 10 mV of VCM about 3 us after the 1 us ramp. The bench now ends that hold 8 slow cycles later (6.56 us), and reads -0.36 mV there (signoff sim ota_alone at ss_cold). The startup row, with its 5 us ramp, is met at 5.78 us in both ranges, and the loop benches release RST_N once the common mode has settled.
 
 1.29 cmfb_step: integrator2 ran out of swing at ss, 1.08 V, -40 C
 -----------------------------------------------------------------

@@ -213,6 +213,17 @@ def staircase(period, levels, gains, ripple=2e-3, swap=0.0):
     return time, output, error, stops
 
 
+def misread(time, output, error, stops, cycles, gains):
+    """True when the holds averaged over cycles give secants off the gains,
+    or none at all."""
+    levels, errors = measure.hold_means(time, output, error, stops, FAST, cycles)
+    try:
+        _, secants = measure.secant_gains(levels, errors)
+    except MeasureError:
+        return True
+    return not np.allclose(secants, gains, rtol=0.05)
+
+
 def test_hold_means_remove_the_ripple():
     gains = [1500, 3000, 2500, 1200]
     time, output, error, stops = staircase(FAST, LEVELS, gains)
@@ -222,12 +233,7 @@ def test_hold_means_remove_the_ripple():
     assert np.allclose(secants, gains, rtol=0.01)
     # averaging over a part of a period leaves the ripple in: the holds end at
     # different clock phases, so the secants are misread or lose their sign
-    levels, errors = measure.hold_means(time, output, error, stops, FAST, 2.5)
-    try:
-        _, secants = measure.secant_gains(levels, errors)
-    except MeasureError:
-        return
-    assert not np.allclose(secants, gains, rtol=0.05)
+    assert misread(time, output, error, stops, 2.5, gains)
 
 
 def test_hold_means_over_the_cmfb_period():
@@ -237,12 +243,7 @@ def test_hold_means_over_the_cmfb_period():
     _, secants = measure.secant_gains(levels, errors)
     assert np.allclose(secants, gains, rtol=0.01)
     # three cycles take one phase of the CMFB twice
-    levels, errors = measure.hold_means(time, output, error, stops, FAST, 3)
-    try:
-        _, secants = measure.secant_gains(levels, errors)
-    except MeasureError:
-        return
-    assert not np.allclose(secants, gains, rtol=0.05)
+    assert misread(time, output, error, stops, 3, gains)
 
 
 # ------------------------------------------------------------------------------

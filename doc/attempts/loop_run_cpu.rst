@@ -35,4 +35,4 @@ One sine source whose period set the point spacing, in place of the eight pulse 
 4 Result
 ========
 
-With the short start and dsm_ctrl through d_cosim, which finding 15 named and which the loop benches carry, and the merged extraction of section 3.1, the best figure is the quiet run of section 1. The same run of commit 93034ad, which adds the two cmref blocks (24 MOS devices) and the OTA's replica, took 810.6 s of CPU (700.0 s of matrix load, 38.7 s of factoring, 10.6 s of solving) for 99709 accepted and 4765 rejected time points and 313347 iterations, in a clean clone after its CI run with no other simulation beside it; the test suite ran for 24 s during it. The iterations are those of commit 5928e68 within 0.1%, so the difference in CPU lies in the device count and in the state of the machine, which was not the same session; the two CPU times are not compared. The row stands unmet in the pending list as loop_run_cpu, with that figure; CI, which runs every loop run side by side, stays inside its 60 minutes of wall time.
+With the short start and dsm_ctrl through d_cosim, which finding 15 named and which the loop benches carry, and the merged extraction of section 3.1, the best figure is the quiet run of section 1. The same run of commit 8568a38, which adds the two cmref blocks (24 MOS devices) and the OTA's replica, took 572.5 s of CPU (508.9 s of matrix load, 24.0 s of factoring, 7.1 s of solving) for 99708 accepted and 4765 rejected time points and 313346 iterations, in a clean clone after its CI run with no other simulation beside it. The iterations are those of commit 5928e68 within 0.1%, so the difference in CPU lies in the device count and in the state of the machine, which was not the same session; the two CPU times are not compared. An earlier session measured 810.6 s for the same circuits and benches on another machine, which shows how far the machine state alone moves the figure. The row stands unmet in the pending list as loop_run_cpu, with that figure; CI, which runs every loop run side by side, stays inside its 60 minutes of wall time.

@@ -20,7 +20,7 @@ Each block is one file. The leaf blocks are xschem schematics in xschem/ (bias, 
 
 ## 2 Results
 
-The table lists every row of the specification that has a transistor bench, and the rows of the project's own. Every figure comes from the CI run of commit 93034ad, in which the OTA, the CMFB and the DAC switch are simulated from their extracted layouts (capacitance only, parallel fingers merged) and every other block, cmref included, from its schematic; none comes from the model, which is not built yet. tt is typical at 1.2 V and 27 C, ss_cold ss at 1.08 V and -40 C with wcs passives, ff_hot ff at 1.32 V and 125 C with bcs passives.
+The table lists every row of the specification that has a transistor bench, and the rows of the project's own. Every figure comes from the CI run of commit 8568a38, in which the OTA, the CMFB and the DAC switch are simulated from their extracted layouts (capacitance only, parallel fingers merged) and every other block, cmref included, from its schematic; none comes from the model, which is not built yet. tt is typical at 1.2 V and 27 C, ss_cold ss at 1.08 V and -40 C with wcs passives, ff_hot ff at 1.32 V and 125 C with bcs passives.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot) | Status |
 |---|---|---|---|
@@ -31,12 +31,12 @@ The table lists every row of the specification that has a transistor bench, and 
 | bitstream_slow | at most 0.02 | 0.000 / 0.000 / 0.000 | met |
 | power_fast | at most 2.0 mW | 1.465 mW at tt | met |
 | power_slow | at most 0.6 mW | 0.432 mW at tt | met |
-| ota_gain | at least 60 dB | 67.28 / 68.26 / 64.57 dB | met |
+| ota_gain | at least 60 dB | 67.41 / 68.24 / 64.57 dB | met |
 | ota_phase_margin | at least 60 deg | 73.47 / 75.35 / 66.86 deg | met |
 | ota_phase_margin_slow | at least 60 deg | 79.66 / 85.28 / 73.86 deg | met |
 | cmfb_settling | at most 20 cycles | 2 / 4 / 2 cycles | met |
 | startup (ready_us) | at most 10 us | 5.78 / 5.78 / 5.78 us | met |
-| ota_gain_swing (own) | at least 60 dB | 61.51 / 65.44 / 61.23 dB | met |
+| ota_gain_swing (own) | at least 60 dB | 61.39 / 66.31 / 61.27 dB | met |
 | dac_switch_ron (own) | at most 100 ohm | 41.5 / 53.4 / 32.2 ohm | met |
 | dac_edges_fast, dac_edges_slow (own) | 0 | 0 at every corner | met |
 | dac_edges_fast_mismatch (own) | 0 | 0 in every sample | met |
@@ -47,7 +47,7 @@ The drawn leaves have sign-off configurations of their own, each with a row on t
 
 Two faults are planted as patches on copies of the project, and both are caught in the same CI run. A via of the DAC switch's layout placed 0.11 um from a source strip fails DRC (`signoff run signoff/dac_switch.toml`). The replica sink of cmref entered with one finger's width as its total width (cmfb_replica_width) fails cmfb_settling with 38 cycles at every corner, where the product gives 2 to 4 (`signoff run signoff/modulator.toml`).
 
-Each CMFB takes VBREF from its own cmref, which holds a 1/20 replica of the OTA's second stage at VCM, so the reference follows the current that stage one sets in the output devices at every corner, supply and sample (Attempts on the CMFB settling row, section 4). CI took 3238 s of wall time, inside the 60 minutes and above the 30 aimed at; the previous CI run, of commit 2901b8b, failed on the three bench faults that commit 93034ad mends (Design failures, 1.18, 1.27 and 1.28). Rows that are not met, and parts not built yet, stand in signoff/pending with their figures, which CI prints: among them the CPU time of a loop run (Attempts on the CPU time of a loop run) and two cases of the crossing corners, outside CI, recorded in Crossing corners: the OTA's gain at ff, 1.08 V and 125 C (50.2 dB) and the integrator swing at rho 0.61 (0.347 V a side).
+Each CMFB takes VBREF from its own cmref, which holds a 1/20 replica of the OTA's second stage at VCM, so the reference follows the current that stage one sets in the output devices at every corner, supply and sample (Attempts on the CMFB settling row, section 4). CI took 2879 s of wall time, inside the 60 minutes and above the 30 aimed at. Rows that are not met, and parts not built yet, stand in signoff/pending with their figures, which CI prints: among them the CPU time of a loop run (Attempts on the CPU time of a loop run) and two cases of the crossing corners, outside CI, recorded in Crossing corners: the OTA's gain at ff, 1.08 V and 125 C (50.2 dB, with three attempts recorded in Attempts on the OTA gain at ff, 1.08 V, 125 C) and the integrator swing at rho 0.61 (0.347 V a side).
 
 ## 3 Commands
 
@@ -64,4 +64,4 @@ The project needs the sign-off command `signoff`, installed on the machine. `mak
 
 The whole modulator runs on transistors at tt, ss_cold and ff_hot in both ranges and in eight mismatch samples at ss_cold, and every transistor row of the specification is met there. The first integrator's core is drawn in Magic from one Tcl script a leaf (layout/ota.tcl, layout/cmfb.tcl, layout/dac_switch.tcl): a common-centroid input pair, interdigitated cascodes, loads and stage-two pairs with dummies at the array ends, the stage-two replica, and a symmetric differential path. `make netlist` builds the schematics, the layouts and their capacitance-only extraction from source, and every bench simulates the extracted OTA, CMFB and DAC switch. In the loop benches dsm_ctrl runs through ngspice's d_cosim and Icarus; the startup bench keeps its standard cells as transistors. `make crossings` runs each block's shortest bench at the crossing corners outside CI, and the results are recorded in Crossing corners.
 
-Open: the OTA's gain at ff, 1.08 V and 125 C, the swing at rho 0.61, the CPU time of a loop run, the 32-bit comparison with a behavioural loop (design review finding 14), and the discrete-time model with its event-driven reference, the logic bench, the flow of dsm_ctrl, the model-moving and logic faults and the datasheet, whose rows stand in signoff/pending. The design failures met so far are described in Design failures, the design review coverage in Design review findings and their coverage, and the attempts on rows in Attempts on the OTA gain row, Attempts on the CMFB settling row and Attempts on the CPU time of a loop run, all in doc/.
+Open: the OTA's gain at ff, 1.08 V and 125 C, the swing at rho 0.61, the CPU time of a loop run, the 32-bit comparison with a behavioural loop (design review finding 14), and the discrete-time model with its event-driven reference, the logic bench, the flow of dsm_ctrl, the model-moving and logic faults and the datasheet, whose rows stand in signoff/pending. The design failures met so far are described in Design failures, the design review coverage in Design review findings and their coverage, and the attempts on rows in Attempts on the OTA gain row, Attempts on the OTA gain at ff, 1.08 V, 125 C, Attempts on the CMFB settling row and Attempts on the CPU time of a loop run, all in doc/.
