@@ -197,10 +197,12 @@ def impulse_response(rates, vref, cycles, alpha=0.5):
 # Transistor run
 # ------------------------------------------------------------------------------
 
-def transistor_start(folder, count):
-    """Bits of a loop run from its first valid sample, the DAC delay after each
-    sampling edge (as a fraction of the period), and the integrator state and
-    static DAC level at the edge where the reset ends."""
+def transistor_start(folder, count, start=0):
+    """Bits of a loop run from the sampling edge start cycles after the reset
+    ends, the DAC delay of the retimed bit after each sampling edge (as a
+    fraction of the period), the integrator state and DAC level at that edge,
+    and for every compared cycle the step of integrator1's output with the DAC
+    levels before and after the DAC edge."""
     waves = measure.read_wrdata(os.path.join(folder, "loop.dat"))
     params = measure.read_params(os.path.join(folder, "params.txt"))
     time = measure.column(waves, "time")
@@ -213,25 +215,53 @@ def transistor_start(folder, count):
     at = edges + 0.25 * period
     at = at[at < time[-1]]
     valid = measure.sample(time, measure.column(waves, "bsvalid"), at) > threshold
-    first = measure.loop_window(at, valid, 0, count)
+    first = measure.loop_window(at, valid, 0, count + start)
     if first != index + 1:
         raise MeasureError(f"bs_valid rises {first - index} cycles after the reset ends, 1 expected")
-    bits = (measure.sample(time, measure.column(waves, "bs"), at[first:first + count]) > threshold).astype(int)
+    if index + start + count >= len(edges):
+        raise MeasureError("the run ends before the compared cycles")
+    # BS after edge k + 1 holds the decision taken on edge k
+    bits = (measure.sample(time, measure.column(waves, "bs"), at[first + start:first + start + count]) > threshold).astype(int)
 
-    # DAC delay from the sampling edge, over the compared cycles
+    # Delay of the retimed bit from the sampling edge, over the compared cycles
     bit = measure.column(waves, "bit")
+    span = edges[index + start:index + start + count + 1]
     moves = measure.crossings(time, bit, threshold)
-    moves = moves[(moves > edges[index]) & (moves < edges[index + count])]
+    moves = moves[(moves > span[0]) & (moves < span[-1])]
     if len(moves) == 0:
         raise MeasureError("the DAC does not move in the compared cycles")
     before = edges[np.searchsorted(edges, moves) - 1]
     alpha = float(np.median(moves - before)) / period
 
-    x1 = float(measure.sample(time, measure.column(waves, "o1p") - measure.column(waves, "o1n"), release))
-    x2 = float(measure.sample(time, measure.column(waves, "o2p") - measure.column(waves, "o2n"), release))
-    static = 1 if measure.sample(time, bit, release) > threshold else -1
-    return {"bits": bits, "alpha": alpha, "state": (x1, x2), "y_static": static,
+    # DAC levels before and after each cycle's edge, and integrator1's steps
+    x1 = measure.sample(time, measure.column(waves, "o1p") - measure.column(waves, "o1n"), span)
+    x2 = measure.sample(time, measure.column(waves, "o2p") - measure.column(waves, "o2n"), span[0])
+    level = lambda when: np.where(measure.sample(time, bit, when) > threshold, 1, -1)
+    previous, following = level(span[:-1] + 0.25 * period), level(span[:-1] + 0.9 * period)
+    return {"bits": bits, "alpha": alpha, "state": (float(x1[0]), float(x2)), "y_static": int(previous[0]),
+            "steps": np.diff(x1), "previous": previous, "following": following,
             "target": params["target"], "period": period}
+
+
+def dac_delay(steps, previous, following, vref):
+    """Delay of the DAC edge after the sampling edge, as a fraction of the
+    period, that integrator1's output shows. Each step is the input's share
+    less b vref (alpha y_previous + (1 - alpha) y_following), fitted over the
+    cycles; alpha is defined only where some cycles keep the DAC level and
+    some change it."""
+    steps, previous, following = (np.asarray(value, dtype=float) for value in (steps, previous, following))
+    if not (steps.size == previous.size == following.size) or steps.size < 4:
+        raise MeasureError("at least four cycles with DAC levels are needed")
+    if not np.all(np.isin(previous, (-1, 1)) & np.isin(following, (-1, 1))):
+        raise MeasureError("DAC levels must be -1 or +1")
+    changes = previous != following
+    if changes.sum() < 2 or (~changes).sum() < 2:
+        raise MeasureError("the DAC delay needs cycles that keep the DAC level and cycles that change it")
+    rows = np.column_stack([np.ones_like(steps), -vref * following, -vref * (previous - following)])
+    (share, rate, product), *_ = np.linalg.lstsq(rows, steps, rcond=None)
+    if rate <= 0:
+        raise MeasureError("integrator1 does not step against the DAC")
+    return float(product / rate)
 
 
 def agreement(model, transistor):
@@ -250,16 +280,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="first bits of a loop run against the behavioural loop")
     parser.add_argument("--folder", required=True, help="run folder of loop_fast or loop_slow")
     parser.add_argument("--bits", type=int, default=32)
+    parser.add_argument("--start", type=int, default=0,
+                        help="sampling edge after the reset ends whose measured state starts the model")
     parser.add_argument("--vref", type=float, default=0.5, help="VREFP - VREFN of the bench (V)")
     parser.add_argument("--slow", action="store_true", help="capacitor banks of the slow range")
-    parser.add_argument("--empty", action="store_true", help="start from zero, not the measured reset state")
+    parser.add_argument("--empty", action="store_true", help="start from zero, not the measured state")
+    parser.add_argument("--logic-delay", action="store_true",
+                        help="time the DAC by the retimed bit, not by integrator1's output")
     args = parser.parse_args(argv)
     try:
-        run_data = transistor_start(args.folder, args.bits)
+        if args.start < 0:
+            raise MeasureError("the start edge cannot come before the reset ends")
+        run_data = transistor_start(args.folder, args.bits, args.start)
         rates = coefficients(components(slow=args.slow), run_data["period"])
+        delay = dac_delay(run_data["steps"], run_data["previous"], run_data["following"], args.vref)
+        alpha = run_data["alpha"] if args.logic_delay else delay
         state = (0.0, 0.0) if args.empty else run_data["state"]
         decisions, samples = run(rates, run_data["target"] * args.vref, args.vref, args.bits,
-                                 run_data["alpha"], state, run_data["y_static"])
+                                 alpha, state, run_data["y_static"])
         model = (decisions > 0).astype(int)
         agree, first = agreement(model, run_data["bits"])
     except (MeasureError, KeyError, OSError) as error:
@@ -268,9 +306,12 @@ def main(argv=None):
     for name, value in loop_coefficients(rates).items():
         print(f"{name} = {value:.4f}")
     print(f"a1 = {rates['in']:.4f}")
-    print(f"alpha = {run_data['alpha']:.4f}")
-    print(f"start_x1_mv = {run_data['state'][0] * 1e3:.3f}")
-    print(f"start_x2_mv = {run_data['state'][1] * 1e3:.3f}")
+    print(f"alpha_bit = {run_data['alpha']:.4f}")
+    print(f"alpha_dac = {delay:.4f}")
+    print(f"alpha = {alpha:.4f}")
+    print(f"start_edge = {args.start}")
+    print(f"start_x1_mv = {state[0] * 1e3:.3f}")
+    print(f"start_x2_mv = {state[1] * 1e3:.3f}")
     print(f"static_dac = {run_data['y_static']}")
     print(f"model_bits = {''.join(map(str, model))}")
     print(f"transistor_bits = {''.join(map(str, run_data['bits']))}")

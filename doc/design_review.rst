@@ -60,8 +60,10 @@ No.    Failing case                                   Severity  Fix, and the tes
                                                                 at every corner (CI run)
 14     function rows cannot see the loop filter       medium    rows swing_fast and swing_slow hold each              open
                                                                 integrator's peak under 0.31 V (0.189 V at most, CI
-                                                                run); the 32-bit comparison with a behavioural loop
-                                                                agrees up to bit 11 only (section 6)
+                                                                run); the behavioural loop, timed by the DAC edge
+                                                                that integrator1 sees, agrees on 32 bits from 10
+                                                                of 11 start edges from the second after reset, and
+                                                                on 9 from the end of reset (section 6)
 15     a loop run costs 2.4 times its budget          high      short start, dsm_ctrl through d_cosim and Icarus,     open
                                                                 merged extraction; statistics of every loop run
                                                                 (section 3); the 6-minute target is missed, with
@@ -187,13 +189,22 @@ Headroom is VDDA less the pin voltage, what the current source feeding the pin h
 6 Loop filter against a behavioural loop
 ========================================
 
-benches/behavioural_loop.py takes the coefficients from the netlist values (r1 0.998, r2 0.398, k0 0.667, a1 0.1996, alpha 0.509 from the measured DAC edge delay) and runs the continuous-time loop exactly between DAC edges from the integrator state measured at the end of reset. It was run once on the loop_fast run at tt of the CI run of commit 5928e68, from the state of both integrators at the end of reset (x1 0.74 mV, x2 0.49 mV).
+benches/behavioural_loop.py takes the coefficients from the netlist values (r1 0.998, r2 0.398, k0 0.667, a1 0.1996) and runs the continuous-time loop exactly between DAC edges from the integrator state measured at a sampling edge of the transistor run, and compares the decisions with the bits of that run. It was run on the loop_fast run at tt of the CI run of commit 8568a38.
 
-===========  ==================================
-Loop         First 32 bits after reset
-===========  ==================================
-behavioural  10101111101110110111101101111011
-transistors  10101111101101111011011110110111
-===========  ==================================
+The DAC edge that the integrators see comes later than the retimed bit. The bit crosses mid-supply 0.509 periods after the sampling edge, but integrator1's steps over the compared cycles, fitted for the DAC level before and after the edge, put the edge of its current at 0.561 to 0.564 periods, 4.1 to 4.3 ns later: the DAC driver, the switch and the settling of OTA1. The script now times the DAC by that fit (alpha_dac), and keeps the timing by the bit as an option. With the bit's timing and the state at the end of reset, bits 0 to 11 agree and bit 12 differs, as in the first comparison (run of commit 5928e68). Bits are numbered from 0 at the start edge.
 
-The first eleven bits agree, and the first difference is bit 12, where the behavioural loop decides on an integrator2 output of only 5.9 mV; after it the two sequences run out of step, and 22 of the 32 bits agree. The comparison does see the filter: with C0 scaled by 0, 0.5 and 1.5 in the behavioural loop (the same transistor bits), the first difference moves to bit 1, 3 and 8. The full 32 bits do not agree, so this part of finding 14 stays open; the output peaks are held by the rows swing_fast and swing_slow.
+The table gives the first difference within 32 bits, with the netlist coefficients and alpha_dac, for each sampling edge after the reset ends whose state starts the model.
+
+=================  ================  ===================================
+Start edge         First difference  Model x2 there
+=================  ================  ===================================
+0 (reset ends)     bit 9             +10.3 mV
+1                  bit 11            +4.1 mV
+2, 3, 4            none              
+5                  bit 27            -7.7 mV
+6 to 12            none              
+=================  ================  ===================================
+
+From 10 of the 11 edges from the second on, all 32 bits agree. The differences fall on decisions near zero (integrator2 at -4.5 mV in the transistor run at cycle 12 after the reset, where the runs from edges 0 and 1 part), so the model must hold integrator2 within a few millivolts over ten cycles to follow the run. The comparison sees the filter: from edge 2, with C0 removed, halved or scaled by 1.5, the first difference moves to bit 1, 1 and 6; with R12, Rd2 or Rd1 20% high, to bit 6, 7 and 7.
+
+A least-squares fit of the integrator steps over 250 cycles of the same run (run once, with the DAC level before and after each edge) gives integrator1's rates 2% and integrator2's 4% below the netlist values (a1 0.1951 against 0.1996, R12 and Rd2 rates 0.3187 and 0.1591 against 0.3326 and 0.1664) and C0/C2 at 0.107 against 0.111, with 0.56 and 0.43 mV rms of residual a cycle. Integrator2 has the lower feedback factor (C2 against C2, C0 and the summing-node parasitics) and so the slower closed loop, which delays the C0 kick and the resistor currents at the sampling edge. The behavioural loop has no amplifier bandwidth, and the model of architecture section 2, which takes the unity-gain bandwidth of each integrator, is not built yet. From the end of reset the 32 bits do not agree, so this part of finding 14 stays open; the output peaks are held by the rows swing_fast and swing_slow.

@@ -156,3 +156,8 @@ At the crossing corner ss_typ_cold (typical passives) cmfb_step gave 38 cycles f
 --------------------------------------------------
 
 The CMFB swaps its sampling capacitors every cycle, and at a held output level its charge sharing pulls the outputs together once a cycle, so the held outputs ripple by 20 to 170 mV peak to peak and the ripple repeats every two cycles. ota_loop averaged each hold over its last three cycles, which takes one phase of the CMFB twice; in the staircase of the ota_loop run at tt (schematic OTA, commit bb95af0) the input error of integrator1 read 143.6, 127.4 and 143.4 uV over the three cycles of one hold. Read again from the waveforms of the crossing runs, the swing figures move by up to 0.9 dB between a three-cycle and a two-cycle average (66.00 and 65.11 dB at ss_typ_cold in the fast range). ota_alone already averaged an even number of cycles. ota_loop now averages the last two cycles of every hold, and its test staircase carries a ripple at half the clock rate, which a three-cycle average misreads.
+
+1.31 Behavioural loop timed by the logic edge
+---------------------------------------------
+
+The behavioural loop took the DAC edge from the retimed bit crossing mid-supply, 0.509 periods after the sampling edge, while the DAC current that integrator1 integrates changes 4.1 to 4.3 ns later (0.561 to 0.564 periods), after the DAC driver, the switch and OTA1's settling (loop_fast at tt, CI run of commit 8568a38). With the logic timing the model's integrator2 ran 10 to 20 mV away from the transistor run within the first ten cycles. The script now fits the edge from integrator1's steps over the compared cycles and prints both delays (Design review findings and their coverage, section 6).

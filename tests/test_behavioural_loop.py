@@ -143,6 +143,50 @@ def test_transistor_start_from_a_run(tmp_path):
     assert len(start["bits"]) == 8
 
 
+def test_transistor_start_at_a_later_edge(tmp_path):
+    release = write_case(str(tmp_path), reset_levels=(0.012, -0.007), cycles=8)
+    start = loop.transistor_start(str(tmp_path), 6, start=2)
+    # two periods after the reset ends the free outputs sit at their crest
+    assert start["state"][0] == pytest.approx(0.1, abs=1e-4)
+    assert start["state"][1] == pytest.approx(0.1, abs=1e-4)
+    assert len(start["bits"]) == 6 and len(start["steps"]) == 6
+    # the synthetic DAC toggles in every cycle after the first
+    assert list(start["previous"] != start["following"]) == [True] * 6
+    assert release > 0
+
+
+def dac_steps(alpha, rate=0.2, share=0.05, vref=0.5, seed=3):
+    levels = np.where(np.random.default_rng(seed).random(41) > 0.4, 1, -1)
+    previous, following = levels[:-1], levels[1:]
+    steps = share - rate * vref * (alpha * previous + (1 - alpha) * following)
+    return steps, previous, following
+
+
+def test_dac_delay_known_answer():
+    steps, previous, following = dac_steps(0.57)
+    assert loop.dac_delay(steps, previous, following, 0.5) == pytest.approx(0.57, abs=1e-9)
+    # levels read the wrong way round give the complement
+    assert loop.dac_delay(steps, following, previous, 0.5) == pytest.approx(0.43, abs=1e-9)
+
+
+def test_dac_delay_needs_held_and_changed_levels():
+    steps, previous, _ = dac_steps(0.57)
+    with pytest.raises(MeasureError):
+        loop.dac_delay(steps, previous, -previous, 0.5)
+    with pytest.raises(MeasureError):
+        loop.dac_delay(steps, previous, previous, 0.5)
+
+
+def test_dac_delay_rejects_garbled_input():
+    steps, previous, following = dac_steps(0.57)
+    with pytest.raises(MeasureError):
+        loop.dac_delay(steps, previous * 0.5, following, 0.5)
+    with pytest.raises(MeasureError):
+        loop.dac_delay(steps[:-1], previous, following, 0.5)
+    with pytest.raises(MeasureError):
+        loop.dac_delay(-steps, previous, following, 0.5)
+
+
 def test_missing_run_fails(tmp_path):
     assert loop.main(["--folder", str(tmp_path)]) == 1
 
