@@ -47,7 +47,7 @@ The drawn leaves have sign-off configurations of their own, each with a row on t
 
 Two faults are planted as patches on copies of the project, and both are caught in the same CI run. A via of the DAC switch's layout placed 0.11 um from a source strip fails DRC (`signoff run signoff/dac_switch.toml`). The replica sink of cmref entered with one finger's width as its total width (cmfb_replica_width) fails cmfb_settling with 38 cycles at every corner, where the product gives 2 to 4 (`signoff run signoff/modulator.toml`).
 
-Each CMFB takes VBREF from its own cmref, which holds a 1/20 replica of the OTA's second stage at VCM, so the reference follows the current that stage one sets in the output devices at every corner, supply and sample (Attempts on the CMFB settling row, section 4). CI took 2879 s of wall time, inside the 60 minutes and above the 30 aimed at. Rows that are not met, and parts not built yet, stand in signoff/pending with their figures, which CI prints: among them the CPU time of a loop run (Attempts on the CPU time of a loop run) and two cases of the crossing corners, outside CI, recorded in Crossing corners: the OTA's gain at ff, 1.08 V and 125 C (50.2 dB, with three attempts recorded in Attempts on the OTA gain at ff, 1.08 V, 125 C) and the integrator swing at rho 0.61 (0.347 V a side).
+Each CMFB takes VBREF from its own cmref, which holds a 1/20 replica of the OTA's second stage at VCM, so the reference follows the current that stage one sets in the output devices at every corner, supply and sample (Attempts on the CMFB settling row, section 4). CI took 2879 s of wall time, inside the 60 minutes and above the 30 aimed at. The CI run of commit 13ce373, which changes only the behavioural loop script and its tests, gave every figure of the table unchanged in 2459 s. Rows that are not met, and parts not built yet, stand in signoff/pending with their figures, which CI prints: among them the CPU time of a loop run (Attempts on the CPU time of a loop run) and two cases of the crossing corners, outside CI, recorded in Crossing corners: the OTA's gain at ff, 1.08 V and 125 C (50.2 dB, with three attempts recorded in Attempts on the OTA gain at ff, 1.08 V, 125 C) and the integrator swing at rho 0.61 (0.347 V a side).
 
 ## 3 Commands
 
