@@ -113,12 +113,42 @@ $(CROSS_BENCHES:%=crossing-%): crossing-%: netlist rtl
 	done
 
 # ------------------------------------------------------------------------------
+# Logic, flow and model, outside a sign-off run
+# ------------------------------------------------------------------------------
+
+.PHONY: logic flow model-sweep datasheet-plots comparator-offset
+logic:
+	python3 benches/logic.py build/logic
+
+flow:
+	python3 flow/run.py
+
+# The sweep takes the block figures of a model run at tt, so it runs one first.
+# The slow range's integrator bandwidths (Hz) are those that ota_loop printed
+# at tt in the CI run of commit 10c1c58.
+SLOW_UGBW := 6.45e6 5.42e6
+model-sweep: setup netlist
+	signoff sim signoff/modulator.toml model --corner tt --samples 0
+	python3 model/sweep.py --parameters build/signoff/modulator.sim.model/spec/model/tt/parameters.json \
+	    --source "a model run at tt (signoff sim, OTA, CMFB and DAC switch extracted)" \
+	    --slow-ugbw $(SLOW_UGBW) --table doc/model_sweep.rst --data build/model/sweep.json
+
+# The core layout plot joins the leaf layouts that make layout-png draws
+datasheet-plots: model-sweep
+	python3 -m pip install -q matplotlib
+	python3 model/plots.py --data build/model/sweep.json --layouts doc --out doc
+
+# Eight fixed-seed mismatch samples of the comparator at tt, for the datasheet
+comparator-offset: setup netlist
+	signoff sim crossings/crossings.toml comparator --corner tt
+
+# ------------------------------------------------------------------------------
 # Set-up, tests and the main job
 # ------------------------------------------------------------------------------
 
 .PHONY: setup test loop signoff
 setup:
-	python3 -m pip install -q numpy pytest
+	python3 -m pip install -q numpy scipy pytest
 
 test: setup
 	python3 -m pytest -q tests
