@@ -138,15 +138,13 @@ def read_pairs(path):
 # ------------------------------------------------------------------------------
 
 def instance(path, name):
-    with open(path) as handle:
-        lines = handle.read().replace("\n+", " ").split("\n")
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == name.lower():
-            cell = [word for word in words[1:] if "=" not in word][-1].lower()
-            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            return cell, params
-    raise BlockError(f"no instance {name} in {path}")
+    """Cell and parameters of one instance line, read as the behavioural loop
+    reads them."""
+    import behavioural_loop
+    try:
+        return behavioural_loop.instance(path, name)[1:]
+    except MeasureError as error:
+        raise BlockError(str(error)) from None
 
 
 def geometry(root=ROOT):
@@ -283,14 +281,19 @@ def switch_resistance(folder):
     return values
 
 
-OTA_ALONE_CONTROL = """.control
+# Start of the replacement control sections: the files that the post
+# scripts of ota_alone and ota_loop read begin the same way
+CONTROL_HEAD = """.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 echo "vcm 0.55" > params.txt
 echo "swing 0.31" >> params.txt
-tran $&tmax $&tstop 0 $&tmax
+"""
+
+
+OTA_ALONE_CONTROL = CONTROL_HEAD + """tran $&tmax $&tstop 0 $&tmax
 wrdata hold_fast.dat v(clk) v(sump) v(sumn) v(outp) v(outn) v(vcm)
 echo "clock_fast $&tclk" >> params.txt
 echo "hold0_fast $&h0" >> params.txt
@@ -327,14 +330,7 @@ def amplifier_gain(folder):
     return float(np.min(secants)), offset, drift, statistics(output)
 
 
-OTA_LOOP_CONTROL = """.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-echo "vcm 0.55" > params.txt
-echo "swing 0.31" >> params.txt
-tran 0.1n $&tstop 0 $&tmax
+OTA_LOOP_CONTROL = CONTROL_HEAD + """tran 0.1n $&tstop 0 $&tmax
 let cmfb1 = v(xint1.cmfb)
 let cmfb2 = v(xint2.cmfb)
 wrdata pulses_fast.dat v(clk) v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n) cmfb1 cmfb2

@@ -11,8 +11,8 @@ comparator: decision threshold of the comparator
 .param tramp  = 0.5u
 .param tstart = {ceil(tramp/tclk + 4)*tclk}
 .param tstop  = {tstart + 2*ramp_cycles*tclk}
-.param vramp  = 8m
-.param ramp_cycles = 16
+.param vramp  = 24m
+.param ramp_cycles = 24
 
 * ------------------------------------------------------------------------------
 * Supplies, references and clock
