@@ -24,12 +24,13 @@ from blocks import BlockError, MeasureError  # noqa: E402
 # ------------------------------------------------------------------------------
 # Records
 # ------------------------------------------------------------------------------
-# 65536 samples give 256 bins in the 50 kHz band. Four records with their own
-# noise seeds are averaged, which holds the scatter of the noise estimate to
-# about 0.15 dB. The first 1024 samples after the start are dropped.
+# 65536 samples give 256 bins in the 50 kHz band. Eight records with their
+# own noise and jitter seeds are averaged; two runs of four records whose
+# first decision differed gave jittered figures 0.7 dB apart. The first 1024
+# samples after the start are dropped.
 LENGTH = 65536
 SETTLE = 1024
-RECORDS = 4
+RECORDS = 8
 BAND = 50e3
 TONE = 10e3
 AMPLITUDE = 0.5

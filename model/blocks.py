@@ -18,6 +18,8 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 FULL_SCALE = 0.5
+# Offsets are read to 1 uV
+RESOLUTION = 1e-6
 VCM = 0.55
 SWING = 0.31
 FAST_CLOCK = 12.8e6
@@ -219,7 +221,14 @@ def comparator_offset(waves, params):
             raise BlockError(f"the decision changes {change.size} times on one ramp, once expected")
         k = int(change[0])
         points.append(0.5 * (v[k] + v[k + 1]))
-    return float(np.mean(points)), float(points[0] - points[1])
+    return resolved(np.mean(points)), resolved(points[0] - points[1])
+
+
+def resolved(value, step=RESOLUTION):
+    """A bench figure rounded to what the bench resolves. The loop starts from
+    empty integrators, so its first decision is a tie that an offset of
+    1e-14 V, the rounding of a symmetric bench, would otherwise settle."""
+    return float(np.round(value / step) * step) + 0.0
 
 
 def comparator(folder):
@@ -326,7 +335,7 @@ def amplifier_gain(folder):
     drift = max(max(cycles) - min(cycles) for cycles in
                 ([measure.window_mean(time, error, stop - (k + 1) * period, stop - k * period)
                   for k in range(ota_alone.HOLD_CYCLES)] for stop in stops))
-    offset = float(np.interp(0.0, levels, errors))
+    offset = resolved(np.interp(0.0, levels, errors))
     return float(np.min(secants)), offset, drift, statistics(output)
 
 

@@ -92,3 +92,9 @@ def test_deck_needs_the_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(blocks.BlockError):
         blocks.deck_text(os.path.join(ROOT, "benches", "model", "noise.sp"))
+
+
+def test_offsets_are_read_to_a_microvolt():
+    assert blocks.resolved(2.5e-14) == 0.0
+    assert blocks.resolved(-2.5e-14) == 0.0
+    assert blocks.resolved(1.23456e-3) == pytest.approx(1.235e-3)
