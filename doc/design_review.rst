@@ -10,33 +10,51 @@ The table lists each finding of the design review of the modulator plan (numbere
 =====  =============================================  ========  ====================================================  ======
 No.    Failing case                                   Severity  Fix, and the test or run that covers it               Status
 =====  =============================================  ========  ====================================================  ======
-1      SNDR falls with the RC spread                  high      no fix inside the specification; the model sweep      open
-                                                                over rho and the rows at typical passives, 125 C
-                                                                and both passive crossings are not built yet and
-                                                                stand in the pending list
-2      integrators overload at rho 0.61               high      a1 0.2 and stage 2 scaled by 6 in the banks; the      open
+1      SNDR falls with the RC spread                  high      no fix inside the specification; make model-sweep     done
+                                                                runs the model over rho 0.61 to 1.63 and over
+                                                                temperature with bcs, typical and wcs passives at
+                                                                fB/5, fB/3 and fB/2 (Model sweeps); the rows at
+                                                                typical passives and 125 C (73.2 dB), bcs at -40 C
+                                                                (68.8 dB) and wcs at 125 C (64.7 dB) stand unmet
+                                                                in the pending list with those figures
+2      integrators overload at rho 0.61               high      a1 0.2 and stage 2 scaled by 6 in the banks; the      done
                                                                 OTA gain row reads held outputs out to +-0.36 V a
                                                                 side (61.27 dB lowest, CI run); loop_fast at ss,
                                                                 1.08 V, -40 C with bcs passives prints both
-                                                                swings (Crossing corners); the clipped model is
-                                                                not built yet
-3      excess delay leaves out OTA and rsil           high      ota_loop prints the unity-gain bandwidth (30.3 to     open
-                                                                51.5 MHz, CI run); the model that takes it is not
-                                                                built yet
+                                                                swings (Crossing corners), 0.347 V on integrator2;
+                                                                the model clips every state at 0.31 V a side, and
+                                                                at rho 0.61 integrator2 would reach 0.54 V a side
+                                                                unclipped (Model sweeps); the swing row at that
+                                                                crossing stands unmet in the pending list
+3      excess delay leaves out OTA and rsil           high      ota_loop prints the unity-gain bandwidth (30.3 to     done
+                                                                51.5 MHz, CI run); the model bench measures each
+                                                                integrator's bandwidth and the DAC edge that
+                                                                integrator1's output shows, and prints the alpha
+                                                                it used (0.5615, 0.5662 and 0.5632 at tt, ss_cold
+                                                                and ff_hot); the model at rho 0.61 with the
+                                                                ss_cold figures gives 69.3 dB (section 7)
 4      SC CMFB has no DC operating point              high      ota_loop injects in transient after the common        done
                                                                 mode settles and prints the CMFB node; the loop
                                                                 benches start at bs_valid and fail beyond 10 mV;
                                                                 pre-roll of 4 and 40 cycles (section 2)
-5      switch resistance breaks accuracy              medium    dac_switch row of at most 100 ohm: 41.5, 53.4 and     open
+5      switch resistance breaks accuracy              medium    dac_switch row of at most 100 ohm: 41.5, 53.4 and     done
                                                                 32.2 ohm at tt, ss_cold and ff_hot, extracted (CI
                                                                 run); the input switch is removed (R2.1); the
-                                                                agreement bench and model test are not built yet
-6      range output unknown during reset              medium    range_slow is a buffer of RANGE in dsm_ctrl; the      open
-                                                                Icarus reset test is not built yet
+                                                                agreement bench takes Ron, the OTA offset, the
+                                                                DAC edge and the passives at each corner and
+                                                                gives 0.000 at tt, ss_cold and ff_hot (section 7);
+                                                                a model test moves the average by 0.005 for 400
+                                                                ohm, within 4/65536
+6      range output unknown during reset              medium    range_slow is a buffer of RANGE in dsm_ctrl; the      done
+                                                                reset test reads every output 1 ns after RST_N
+                                                                falls with CLK stopped and after RANGE changes
+                                                                both ways in reset, from a high RST_N and from
+                                                                power-up (24 reads, 0 unknown, logic bench); a
+                                                                RANGE register in asynchronous reset gives 6
 7      CI time does not close                         high      superseded by finding 15                              done
-8      smaller corrections                            low       the tone near fB/5 belongs to the model bench (not    open
-                                                                built yet); rsil is one instance a side; switch
-                                                                leakage: see finding 11
+8      smaller corrections                            low       the model bench puts its tone at 10 kHz, near fB/5;   done
+                                                                rsil is one instance a side; switch leakage: see
+                                                                finding 11
 9      range switches load the summing nodes          high      switches 24/0.35 um; ota_loop before and after at     done
                                                                 tt (Design failures, section 1.10); range net
                                                                 6.8 pF, 43 ns rise
@@ -58,12 +76,13 @@ No.    Failing case                                   Severity  Fix, and the tes
                                                                 the CMFB settling row, section 4); the planted
                                                                 fault cmfb_replica_width fails it with 38 cycles
                                                                 at every corner (CI run)
-14     function rows cannot see the loop filter       medium    rows swing_fast and swing_slow hold each              open
+14     function rows cannot see the loop filter       medium    rows swing_fast and swing_slow hold each              done
                                                                 integrator's peak under 0.31 V (0.189 V at most, CI
-                                                                run); the behavioural loop, timed by the DAC edge
-                                                                that integrator1 sees, agrees on 32 bits from 10
-                                                                of 11 start edges from the second after reset, and
-                                                                on 9 from the end of reset (section 6)
+                                                                run); the model with the tt block figures follows
+                                                                the transistor bits for 32 cycles from 10 of 13
+                                                                start edges, and from the end of reset to bit 8
+                                                                (section 6); the model carries the filter into
+                                                                sndr_model, which the planted C0 fault fails
 15     a loop run costs 2.4 times its budget          high      short start, dsm_ctrl through d_cosim and Icarus,     open
                                                                 merged extraction; statistics of every loop run
                                                                 (section 3); the 6-minute target is missed, with
@@ -80,12 +99,15 @@ R2.2   phase margin shown on one integrator only      high      ota_loop opens b
                                                                 DAC2 and C0, in both ranges, and the rows take the
                                                                 lowest figure: 66.9 deg fast and 73.9 deg slow at
                                                                 worst, at ff_hot (CI run)
-L1     vrefp dips 31 mV on each DAC edge              low       not changed; on-chip decoupling of VREFP and VREFN    open
-                                                                is left for the datasheet and the top layout
+L1     vrefp dips 31 mV on each DAC edge              low       not changed on chip; the datasheet (section 9.2)      open
+                                                                asks for decoupling of VREFP and VREFN close to
+                                                                the block; on-chip decoupling waits for the top
+                                                                layout
 L2     retiming latch hold margin not run             low       retime_hold at ff, 1.32 V, -40 C with a large         done
                                                                 comparator input (Crossing corners)
 L3     CK and CKB from paths of different depth       low       not changed yet                                       open
-L4     supply sequencing and tie                      low       for the datasheet, not written yet                    open
+L4     supply sequencing and tie                      low       the datasheet, section 9.2, ties VDDA and VDDD and    done
+                                                                holds the references off until VDDA is up
 =====  =============================================  ========  ====================================================  ======
 
 2 Pre-roll of the loop window
@@ -207,4 +229,33 @@ Start edge         First difference  Model x2 there
 
 From 10 of the 11 edges from the second on, all 32 bits agree. The differences fall on decisions near zero (integrator2 at -4.5 mV in the transistor run at cycle 12 after the reset, where the runs from edges 0 and 1 part), so the model must hold integrator2 within a few millivolts over ten cycles to follow the run. The comparison sees the filter: from edge 2, with C0 removed, halved or scaled by 1.5, the first difference moves to bit 1, 1 and 6; with R12, Rd2 or Rd1 20% high, to bit 6, 7 and 7.
 
-A least-squares fit of the integrator steps over 250 cycles of the same run (run once, with the DAC level before and after each edge) gives integrator1's rates 2% and integrator2's 4% below the netlist values (a1 0.1951 against 0.1996, R12 and Rd2 rates 0.3187 and 0.1591 against 0.3326 and 0.1664) and C0/C2 at 0.107 against 0.111, with 0.56 and 0.43 mV rms of residual a cycle. Integrator2 has the lower feedback factor (C2 against C2, C0 and the summing-node parasitics) and so the slower closed loop, which delays the C0 kick and the resistor currents at the sampling edge. The behavioural loop has no amplifier bandwidth, and the model of architecture section 2, which takes the unity-gain bandwidth of each integrator, is not built yet. From the end of reset the 32 bits do not agree, so this part of finding 14 stays open; the output peaks are held by the rows swing_fast and swing_slow.
+A least-squares fit of the integrator steps over 250 cycles of the same run (run once, with the DAC level before and after each edge) gives integrator1's rates 2% and integrator2's 4% below the netlist values (a1 0.1951 against 0.1996, R12 and Rd2 rates 0.3187 and 0.1591 against 0.3326 and 0.1664) and C0/C2 at 0.107 against 0.111, with 0.56 and 0.43 mV rms of residual a cycle. Integrator2 has the lower feedback factor (C2 against C2, C0 and the summing-node parasitics) and so the slower closed loop, which delays the C0 kick and the resistor currents at the sampling edge.
+
+The discrete-time model takes that closed loop as a lag of each integrator's output at its measured loop bandwidth, with the DAC edge that integrator1's output shows. With the block figures of the model bench at tt (``signoff sim`` on commit 88558bd: DAC edge 0.5615 of a period, bandwidths 45.19 and 37.91 MHz, gain 67.35 dB), started from the measured state of the loop_fast run at tt of the CI run of commit 10c1c58, the model follows the transistor bits:
+
+=================  ================
+Start edge         First difference
+=================  ================
+0 (reset ends)     bit 9
+1                  bit 11
+2 to 8             none
+9                  bit 11
+10, 11, 12         none
+=================  ================
+
+Over the 256 cycles from the end of reset 196 bits are equal and both averages are 0.5. Timed by the DAC legs instead (0.513 of a period), the model followed 32 bits from only 2 of the 13 edges (Design failures, 1.32). The bit-by-bit comparison from the end of reset still parts within ten cycles, where integrator2 sits within a few millivolts of zero, so it is kept as a record and not as a row. The filter is carried by sndr_model instead: three C0 units a side in place of two (the planted fault c0_three_units) leave the DC average to the charge balance at integrator1, and take the model's SNDR below 76 dB.
+
+7 Model and agreement runs
+==========================
+
+The model bench simulates, at each corner, integrator1's noise and the passives (benches/model/noise.sp), the comparator's threshold (benches/model/comparator.sp), the DAC edge through integrator1 (benches/model/dac_edge.sp), the DAC switch (benches/dac_switch.sp), the OTA with integrator1's load (the fast-range run of benches/ota_alone.sp) and both integrators' loop bandwidths (the fast-range pulse run of benches/ota_loop.sp), then runs the model. The agreement bench runs the first four and the OTA's gain, then the whole loop_fast deck, and runs the model from the state and DAC level that the transistor run has when the reset ends, for the same 256 cycles. The table gives the figures of ``signoff sim`` runs of each bench on commit 88558bd.
+
+=========  =======  ===========  ===========  =============  ========  ==========  ===========
+Corner     alpha    UGBW (MHz)   Noise (uV)   sndr_db        jitter    avg_gap     Loop CPU (s)
+=========  =======  ===========  ===========  =============  ========  ==========  ===========
+tt         0.5615   45.2, 37.9   21.05        78.31          67.90     0.000       685.7
+ss_cold    0.5662   67.3, 51.5   18.20        79.18          67.67     0.000       699.3
+ff_hot     0.5632   35.2, 30.3   25.67        77.20          67.49     0.000       664.9
+=========  =======  ===========  ===========  =============  ========  ==========  ===========
+
+Both averages are 0.500 at every corner, and 196, 180 and 174 of the 256 bits are equal. Loop CPU is the total analysis time of the transistor loop inside the agreement bench, with seven simulations side by side on eight cores (104459, 101568 and 104732 time points, 313315, 320132 and 300611 iterations, the counts of the CI's loop_fast runs). Noise is the input-referred noise of Rin, Rd1 and OTA1 from 100 Hz to 50 kHz (.noise, an estimate); OTA1's flicker noise is most of it, and the model shapes its seeded noise to the whole spectrum. With the ss_cold block figures and the RC products scaled to rho 0.61, the model gives 69.3 dB at fB/5.

@@ -161,3 +161,28 @@ The CMFB swaps its sampling capacitors every cycle, and at a held output level i
 ---------------------------------------------
 
 The behavioural loop took the DAC edge from the retimed bit crossing mid-supply, 0.509 periods after the sampling edge, while the DAC current that integrator1 integrates changes 4.1 to 4.3 ns later (0.561 to 0.564 periods), after the DAC driver, the switch and OTA1's settling (loop_fast at tt, CI run of commit 8568a38). With the logic timing the model's integrator2 ran 10 to 20 mV away from the transistor run within the first ten cycles. The script now fits the edge from integrator1's steps over the compared cycles and prints both delays (Design review findings and their coverage, section 6).
+
+1.32 Model timed by the DAC leg
+-------------------------------
+
+The first model bench took the DAC edge from the DAC leg voltages crossing each other, 0.513 periods after the sampling edge at tt, and lagged each integrator by its loop bandwidth from ota_loop. Started from the measured state of the loop_fast run at tt (CI run of commit 10c1c58), it followed the transistor bits for all 32 cycles from only 2 of 13 start edges. The integrators act on the DAC current later than the leg moves: with the edge at 0.56 periods and the same lags the model follows 32 bits from 10 of 13 start edges. The model bench now fits the edge from integrator1's output (benches/model/dac_edge.sp, 0.5615 periods at tt), as the behavioural loop does.
+
+1.33 ota_alone's settling check in the model bench
+--------------------------------------------------
+
+Run inside the model bench at ss_cold, the fast-range run of the ota_alone deck failed its check that each hold has settled (9.4 uV of drift over the averaged cycles). That deck is judged in the OTA's own configuration with the CMFB from its schematic; the model bench takes every leaf from the modulator's netlist, where the CMFB is extracted. The model needs the gain to a few per cent, so the bench reads the lowest secant without that check and prints the drift.
+
+1.34 Nested includes in the model's decks
+-----------------------------------------
+
+The agreement bench first handed the loop_fast deck to ngspice with its own includes, and ngspice stopped with "Cannot read environmental variable ROOT" at the includes inside benches/loop_core.inc. The model's deck writer now puts every included project file in place and spells out $ROOT, as the sign-off run does for a deck.
+
+1.35 Flicker noise counted as white
+-----------------------------------
+
+The first model bench entered the .noise estimate as white noise of the same power from 100 Hz to 50 kHz. OTA1's flicker noise dominates (21.1 uV at tt and 25.7 uV at ff_hot against 11.5 and 14.1 uV of Rin and Rd1), and spreading it over the band put in-band power where the spectrum has none, while the SNDR measurement does not count the bins below 781 Hz at all. ff_hot read 75.93 dB. The model now shapes its seeded noise to the .noise spectrum.
+
+1.36 Comparator bench cost
+--------------------------
+
+The first comparator deck forced time points after both clock edges with a largest step of 0.5 ns, and its ramp of 128 cycles took 230 s of CPU at tt. Forced points after the rising edge alone, a largest step of 2 ns and a ramp of 32 cycles bring it to about a minute.
