@@ -185,4 +185,14 @@ The first model bench entered the .noise estimate as white noise of the same pow
 1.36 Comparator bench cost
 --------------------------
 
-The first comparator deck forced time points after both clock edges with a largest step of 0.5 ns, and its ramp of 128 cycles took 230 s of CPU at tt. Forced points after the rising edge alone, a largest step of 2 ns and a ramp of 32 cycles bring it to about a minute.
+The first comparator deck forced time points after both clock edges with a largest step of 0.5 ns, and its ramp of 128 cycles took 230 s of CPU at tt. It now forces points after the rising edge alone with a largest step of 2 ns. Its ramp of +-24 mV takes 48 cycles and about 100 s in the mismatch runs of the datasheet, and 16 cycles and 30 s in the model bench (section 1.38).
+
+1.37 Co-simulation file lost to lower case
+------------------------------------------
+
+In the CI run of commit f0be7ac, in a clone whose path holds capitals, the agreement bench stopped at every corner with "integrator reset changes 0 times after the ramp". ngspice lowers the case of a .model line, so the path of the Icarus file in the d_cosim model no longer named it, Icarus ran nothing and dsm_ctrl never left reset. The runs in scratch copies had lower-case paths and passed. The model's deck writer now links each co-simulation file into the run folder under a lower-case name, as the sign-off run does for a deck.
+
+1.38 CI past its hour
+---------------------
+
+The CI run of commit f0be7ac took 4108 s against the bar of 60 minutes. Sign-off runs the benches in the order of the rows of the locked limits, which puts the model and agreement benches first and the loop benches last, so the tail of the run is the three loop_slow runs. It runs the planted faults one after another, and the C0 fault added the model bench at three corners (721 s for the three faults, against 322 s before). The hung co-simulation of section 1.37 also held one core for 33 minutes. The model command now runs its block benches three at a time, each ngspice on one thread in its own folder, with a comparator ramp of 8 cycles a side (the model reads the threshold to 3 mV, and 40 mV moves neither its SNDR nor its average); the agreement bench runs its transistor loop beside its block benches.

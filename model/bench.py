@@ -185,15 +185,14 @@ def bench_agreement():
     """The transistor loop and the model at 0.5 FS DC from the same start."""
     start = time.process_time()
     work = folder()
-    found = blocks.corner_parameters(work, static=True)
+    run = os.path.join(work, "loop_fast")
+    deck = blocks.deck_text(os.path.join(blocks.ROOT, "benches", "loop_fast.sp"))
+    found = blocks.corner_parameters(work, static=True, beside=lambda: blocks.ngspice(run, "loop_fast", deck, minutes=80))
     params, ron = parameters(found)
     print_parameters(found, params, ron, noise_spectrum(found))
 
     import behavioural_loop
-    run = os.path.join(work, "loop_fast")
-    output = blocks.ngspice(run, "loop_fast", blocks.deck_text(os.path.join(blocks.ROOT, "benches", "loop_fast.sp")),
-                            minutes=80)
-    cost = blocks.statistics(output)
+    cost = blocks.statistics(found["beside"])
     print(f"loop_cpu_s = {cost['cpu_s']:.1f}")
     print(f"loop_points = {cost['points']:.0f}")
     print(f"loop_iterations = {cost['iterations']:.0f}")

@@ -67,14 +67,18 @@ def inline(path, top=True):
     return "\n".join(text)
 
 
-def deck_text(path, control=None):
+def deck_text(path, control=None, params=None):
     """A bench deck with the corner's header and cells in front. With control,
     the deck's own .control section is replaced, so that only the runs the
-    model needs are made."""
+    model needs are made; params sets the value of some of its .param lines."""
     header, netlist = environment()
     with open(path) as handle:
         title = handle.readline().rstrip("\n")
     text = inline(path)
+    for name, value in (params or {}).items():
+        text, count = re.subn(rf"(?m)^\.param {name}\s*=.*$", f".param {name} = {value}", text)
+        if count != 1:
+            raise BlockError(f"{path} sets .param {name} {count} times, once expected")
     if control is not None:
         cut = re.search(r"(?im)^\.control\b", text)
         if not cut:
@@ -83,9 +87,27 @@ def deck_text(path, control=None):
     return f"{title}\n.include {header}\n.include {netlist}\n{text}"
 
 
+SIM_ARGS = re.compile(r'sim_args=\["([^"]+)"\]')
+
+
+def cosim_links(folder, text):
+    """ngspice lowers the case of a .model line, so each co-simulation file
+    is linked into the run folder under a lower-case name, as the sign-off
+    run does for a deck."""
+    def link(match):
+        target = match[1]
+        if not os.path.isfile(target):
+            raise BlockError(f"missing co-simulation file {target}")
+        name = f"cosim{len(os.listdir(folder))}"
+        os.symlink(target, os.path.join(folder, name))
+        return f'sim_args=["./{name}"]'
+    return SIM_ARGS.sub(link, text)
+
+
 def ngspice(folder, name, text, minutes=20):
     """Run one deck in its own folder; a failed or timed-out run raises."""
     os.makedirs(folder, exist_ok=True)
+    text = cosim_links(folder, text)
     init = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     shutil.copy(init, os.path.join(folder, ".spiceinit"))
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
@@ -231,8 +253,14 @@ def resolved(value, step=RESOLUTION):
     return float(np.round(value / step) * step) + 0.0
 
 
+# The model reads the threshold to 3 mV: 40 mV of comparator offset moves
+# neither its SNDR nor its average, and the shorter ramp saves a minute a run
+MODEL_RAMP = {"ramp_cycles": 8}
+
+
 def comparator(folder):
-    output = ngspice(folder, "comparator", deck_text(os.path.join(ROOT, "benches", "model", "comparator.sp")))
+    output = ngspice(folder, "comparator",
+                     deck_text(os.path.join(ROOT, "benches", "model", "comparator.sp"), params=MODEL_RAMP))
     params = read_pairs(os.path.join(folder, "params.txt"))
     offset, hysteresis = comparator_offset(measure.read_wrdata(os.path.join(folder, "ramp.dat")), params)
     return {"offset": offset, "hysteresis": hysteresis}, statistics(output)
@@ -381,22 +409,49 @@ def loop_bandwidth(folder):
 # Parameters of the model at one corner
 # ------------------------------------------------------------------------------
 
-def corner_parameters(folder, static=False):
+# Block benches run side by side, each ngspice on one thread in its own
+# folder; the model command otherwise holds one core for five minutes while
+# most of the machine waits on it in a fault run.
+WORKERS = 3
+
+
+def corner_parameters(folder, static=False, beside=None):
     """Run every block bench in its own folder under folder and return the
     loop parameters in full-scale units with what they came from. With
     static, only the benches behind the DC average are run (passives, switch
     resistance, DAC edge, amplifier gain and offset), and the loop bandwidths
-    and the comparator offset are left out."""
-    passives, noise, cost_noise = noise_and_passives(os.path.join(folder, "noise"))
-    switch = switch_resistance(os.path.join(folder, "dac_switch"))
-    alpha, cost_edge = dac_edge(os.path.join(folder, "dac_edge"))
-    gain, offset, drift, cost_gain = amplifier_gain(os.path.join(folder, "ota_alone"))
-    found = {"passives": passives, "noise": noise, "switch": switch, "alpha": alpha,
+    and the comparator offset are left out. beside is a further run, given
+    as a function of no arguments, made alongside them; its result is
+    returned under "beside"."""
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = {
+        "noise": lambda: noise_and_passives(os.path.join(folder, "noise")),
+        "switch": lambda: switch_resistance(os.path.join(folder, "dac_switch")),
+        "edge": lambda: dac_edge(os.path.join(folder, "dac_edge")),
+        "gain": lambda: amplifier_gain(os.path.join(folder, "ota_alone")),
+    }
+    if not static:
+        jobs["comparator"] = lambda: comparator(os.path.join(folder, "comparator"))
+        jobs["loop"] = lambda: loop_bandwidth(os.path.join(folder, "ota_loop"))
+    if beside is not None:
+        jobs["beside"] = beside
+    # The longest runs first
+    order = ["beside", "loop", "edge", "gain", "comparator", "noise", "switch"]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(jobs[name]) for name in order if name in jobs}
+        results = {name: future.result() for name, future in futures.items()}
+
+    passives, noise, cost_noise = results["noise"]
+    alpha, cost_edge = results["edge"]
+    gain, offset, drift, cost_gain = results["gain"]
+    found = {"passives": passives, "noise": noise, "switch": results["switch"], "alpha": alpha,
              "gain": gain, "offset": offset, "hold_drift": drift,
              "cost": {"noise": cost_noise, "dac_edge": cost_edge, "ota_alone": cost_gain}}
     if not static:
-        found["quantizer"], found["cost"]["comparator"] = comparator(os.path.join(folder, "comparator"))
-        found["bandwidth"], found["cost"]["ota_loop"] = loop_bandwidth(os.path.join(folder, "ota_loop"))
+        found["quantizer"], found["cost"]["comparator"] = results["comparator"]
+        found["bandwidth"], found["cost"]["ota_loop"] = results["loop"]
+    if beside is not None:
+        found["beside"] = results["beside"]
     return found
 
 

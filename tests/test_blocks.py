@@ -98,3 +98,29 @@ def test_offsets_are_read_to_a_microvolt():
     assert blocks.resolved(2.5e-14) == 0.0
     assert blocks.resolved(-2.5e-14) == 0.0
     assert blocks.resolved(1.23456e-3) == pytest.approx(1.235e-3)
+
+
+def test_cosim_file_is_linked_in_lower_case(tmp_path):
+    target = tmp_path / "Build" / "Logic.vvp"
+    target.parent.mkdir()
+    target.write_text("x")
+    run = tmp_path / "run"
+    run.mkdir()
+    text = blocks.cosim_links(str(run), f'.model m d_cosim simulation="ivlng" sim_args=["{target}"] delay=2e-10')
+    assert 'sim_args=["./cosim0"]' in text
+    assert os.path.realpath(run / "cosim0") == str(target)
+    with pytest.raises(blocks.BlockError):
+        blocks.cosim_links(str(run), 'sim_args=["/no/such/file.vvp"]')
+
+
+def test_deck_parameter_is_set_once(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    deck = os.path.join(ROOT, "benches", "model", "comparator.sp")
+    text = blocks.deck_text(deck, params={"ramp_cycles": 8})
+    assert ".param ramp_cycles = 8" in text and ".param ramp_cycles = 24" not in text
+    with pytest.raises(blocks.BlockError):
+        blocks.deck_text(deck, params={"no_such_param": 1})

@@ -16,7 +16,7 @@ dac_edge: DAC edge timing as integrator1's output shows it
 .param tclk   = {1/fclk}
 .param tramp  = 1u
 .param trel   = {ceil(2u/tclk)*tclk}
-.param cycles = 24
+.param cycles = 16
 .param tstop  = {trel + (cycles + 0.5)*tclk}
 .param vpat   = 0.1
 
