@@ -55,7 +55,7 @@ References                 VREFP 0.80 V, VREFN 0.30 V, VCM 0.55 V, each from a l
 4 Performance
 =============
 
-The figures come from the continuous integration run of commit 10c1c58 for the transistor rows, which were run on the same circuits as this release, and from ``signoff sim`` runs of each bench on commit 88558bd for the model and agreement rows and of the tree committed as a024241 for the reference, logic and flow rows, whose code is unchanged since. In every simulation the OTA, the CMFB and the DAC switch are their extracted layouts (capacitance only) and every other block is its schematic. tt is typical at 1.2 V and 27 C; ss_cold is ss at 1.08 V and -40 C with wcs passives; ff_hot is ff at 1.32 V and 125 C with bcs passives. The CI corners pair the passives so that RC/Ts stays within 1% of nominal; section 6 covers the spread.
+The figures come from the continuous integration run of commit 89f0d7d. In every simulation the OTA, the CMFB and the DAC switch are their extracted layouts (capacitance only) and every other block is its schematic. tt is typical at 1.2 V and 27 C; ss_cold is ss at 1.08 V and -40 C with wcs passives; ff_hot is ff at 1.32 V and 125 C with bcs passives. The CI corners pair the passives so that RC/Ts stays within 1% of nominal; section 6 covers the spread.
 
 4.1 Rows of the specification
 -----------------------------
@@ -65,10 +65,10 @@ The table lists every row of the specification with its lowest or highest figure
 ===================================  ============  ==========================  ===========  =============
 Row                                  Limit         tt / ss_cold / ff_hot       Source       Status
 ===================================  ============  ==========================  ===========  =============
-SNDR at -6 dBFS, ideal clock         >= 76 dB      78.31 / 79.18 / 77.20 dB    model        met
-SNDR, jitter 0.001 Ts                >= 63 dB      67.90 / 67.67 / 67.49 dB    model        met
-SNDR, ideal clock (stretch)          >= 80 dB      78.31 / 79.18 / 77.20 dB    model        not met
-SNDR, jitter 0.001 Ts (stretch)      >= 66 dB      67.90 / 67.67 / 67.49 dB    model        met
+SNDR at -6 dBFS, ideal clock         >= 76 dB      78.32 / 79.24 / 77.18 dB    model        met
+SNDR, jitter 0.001 Ts                >= 63 dB      67.56 / 67.79 / 67.80 dB    model        met
+SNDR, ideal clock (stretch)          >= 80 dB      78.32 / 79.24 / 77.18 dB    model        not met
+SNDR, jitter 0.001 Ts (stretch)      >= 66 dB      67.56 / 67.79 / 67.80 dB    model        met
 Model against reference, 0.001 Ts    <= 1.5 dB     0.029 dB                    model        met
 Model against reference, 0.003 Ts    <= 1.5 dB     0.135 dB                    model        met
 Model against transistors, average   <= 0.015      0.000 / 0.000 / 0.000       model, loop  met
@@ -104,7 +104,7 @@ DAC switch on-resistance             <= 100 ohm    41.5 / 53.4 / 32.2 ohm      m
 DAC edges > 3 ns after CLK fall      0             0 at every corner, both     met
                                                    ranges, every sample
 Integrator residue after reset       <= 20 mV      0.82 / 14.62 / 0.37 mV      met
-                                                   fast, 0.73 / 12.79 / 0.21
+                                                   fast, 0.73 / 12.70 / 0.21
                                                    mV slow
 Integrator swing a side              <= 0.31 V     0.148 / 0.176 / 0.155 V     met
                                                    fast, 0.189 / 0.187 /
@@ -125,7 +125,7 @@ SNDR           12.8 MHz                         3.2 MHz
 
 .. image:: model_sndr_jitter.png
 
-The model agrees with an event-driven simulation of the continuous-time loop, exact between the jittered edges, within 0.03 dB at 0.001 Ts and 0.14 dB at 0.003 Ts (16 records of 65536 samples each, with the same jitter draws in both).
+The model agrees with an event-driven simulation of the continuous-time loop, exact between the jittered edges, within 0.029 dB at 0.001 Ts and 0.135 dB at 0.003 Ts (16 records of 65536 samples each, with the same jitter draws in both).
 
 6 SNDR against the RC spread
 ============================
@@ -188,7 +188,7 @@ Over the eight samples the mean is 0.75 mV and the standard deviation 6.6 mV. Th
 9.1 IBIAS pin
 -------------
 
-IBIAS sinks 10 uA into a cascode mirror whose reference device is a plain diode on the pin. The table gives the pin voltage and the headroom left to the current source feeding it from VDDA (startup bench, a PMOS mirror with 0.1 pF on the pin, CI run of commit 10c1c58).
+IBIAS sinks 10 uA into a cascode mirror whose reference device is a plain diode on the pin. The table gives the pin voltage and the headroom left to the current source feeding it from VDDA (startup bench, a PMOS mirror with 0.1 pF on the pin, CI run of commit 89f0d7d).
 
 =======  ==========  ============  ==========
 Corner   Pin, fast   Headroom      Pin, slow
@@ -208,7 +208,7 @@ VDDA and VDDD must come from the same rail or track within 0.1 V: VDDD-driven ga
 9.3 Power
 ---------
 
-The table gives the supply power at tt, 1.2 V, 0.5 FS DC input (CI run of commit 10c1c58).
+The table gives the supply power at tt, 1.2 V, 0.5 FS DC input (CI run of commit 89f0d7d).
 
 =======  ========  ==========
 Range    Power     Limit

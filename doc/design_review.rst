@@ -42,9 +42,10 @@ No.    Failing case                                   Severity  Fix, and the tes
                                                                 run); the input switch is removed (R2.1); the
                                                                 agreement bench takes Ron, the OTA offset, the
                                                                 DAC edge and the passives at each corner and
-                                                                gives 0.000 at tt, ss_cold and ff_hot (section 7);
-                                                                a model test moves the average by 0.005 for 400
-                                                                ohm, within 4/65536
+                                                                gives avg_gap 0.000, 0.000 and 0.000
+                                                                at tt, ss_cold and ff_hot (section 7); a model
+                                                                test moves the average by 0.005 for 400 ohm,
+                                                                within 4/65536
 6      range output unknown during reset              medium    range_slow is a buffer of RANGE in dsm_ctrl; the      done
                                                                 reset test reads every output 1 ns after RST_N
                                                                 falls with CLK stopped and after RANGE changes
@@ -248,14 +249,14 @@ Over the 256 cycles from the end of reset 196 bits are equal and both averages a
 7 Model and agreement runs
 ==========================
 
-The model bench simulates, at each corner, integrator1's noise and the passives (benches/model/noise.sp), the comparator's threshold (benches/model/comparator.sp), the DAC edge through integrator1 (benches/model/dac_edge.sp), the DAC switch (benches/dac_switch.sp), the OTA with integrator1's load (the fast-range run of benches/ota_alone.sp) and both integrators' loop bandwidths (the fast-range pulse run of benches/ota_loop.sp), then runs the model. The agreement bench runs the first four and the OTA's gain, then the whole loop_fast deck, and runs the model from the state and DAC level that the transistor run has when the reset ends, for the same 256 cycles. The table gives the figures of ``signoff sim`` runs of each bench on commit 88558bd.
+The model bench simulates, at each corner, integrator1's noise and the passives (benches/model/noise.sp), the comparator's threshold to 3 mV (benches/model/comparator.sp with a ramp of 8 cycles a side), the DAC edge through integrator1 (benches/model/dac_edge.sp), the DAC switch (benches/dac_switch.sp), the OTA with integrator1's load (the fast-range run of benches/ota_alone.sp) and both integrators' loop bandwidths (the fast-range pulse run of benches/ota_loop.sp), three at a time, then runs the model. The agreement bench runs the noise and passives, DAC switch, DAC edge and OTA benches beside the whole loop_fast deck, and runs the model from the state and DAC level that the transistor run has when the reset ends, for the same 256 cycles. The table gives the figures of the CI run of commit 89f0d7d.
 
 =========  =======  ===========  ===========  =============  ========  ==========  ===========
 Corner     alpha    UGBW (MHz)   Noise (uV)   sndr_db        jitter    avg_gap     Loop CPU (s)
 =========  =======  ===========  ===========  =============  ========  ==========  ===========
-tt         0.5615   45.2, 37.9   21.05        78.31          67.90     0.000       685.7
-ss_cold    0.5662   67.3, 51.5   18.20        79.18          67.67     0.000       699.3
-ff_hot     0.5632   35.2, 30.3   25.67        77.20          67.49     0.000       664.9
+tt         0.5615   45.2, 37.9   21.05        78.32          67.56     0.000       827.7
+ss_cold    0.5662   67.3, 51.5   18.20        79.24          67.79     0.000       850.4
+ff_hot     0.5632   35.2, 30.3   25.67        77.18          67.80     0.000       776.5
 =========  =======  ===========  ===========  =============  ========  ==========  ===========
 
-Both averages are 0.500 at every corner, and 196, 180 and 174 of the 256 bits are equal. Loop CPU is the total analysis time of the transistor loop inside the agreement bench, with seven simulations side by side on eight cores (104459, 101568 and 104732 time points, 313315, 320132 and 300611 iterations, the counts of the CI's loop_fast runs). Noise is the input-referred noise of Rin, Rd1 and OTA1 from 100 Hz to 50 kHz (.noise, an estimate); OTA1's flicker noise is most of it, and the model shapes its seeded noise to the whole spectrum. With the ss_cold block figures and the RC products scaled to rho 0.61, the model gives 69.3 dB at fB/5.
+The transistor and model averages are 0.5000 and 0.5000, 0.5000 and 0.5000, 0.5000 and 0.5000 at tt, ss_cold and ff_hot, and 196, 180, 174 of the 256 bits are equal. Loop CPU is the total analysis time of the transistor loop inside the agreement bench, beside the other runs of the CI. Noise is the input-referred noise of Rin, Rd1 and OTA1 from 100 Hz to 50 kHz (.noise, an estimate); OTA1's flicker noise is most of it, and the model shapes its seeded noise to the whole spectrum. With the block figures of the model run at ss_cold of commit 88558bd and the RC products scaled to rho 0.61, the model gives 69.3 dB at fB/5 (two records).

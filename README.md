@@ -20,14 +20,14 @@ Each block is one file. The leaf blocks are xschem schematics in xschem/ (bias, 
 
 ## 2 Results
 
-The table lists every row of the specification and of the project. The transistor figures come from the CI run of commit 10c1c58, whose circuits, benches and configuration of those rows are those of this commit; the model and agreement figures come from `signoff sim` runs of each bench on commit 88558bd, and the model_reference, logic and flow figures from `signoff sim` runs of the tree committed as a024241, whose code for those benches is unchanged since. In every simulation the OTA, the CMFB and the DAC switch are their extracted layouts (capacitance only, parallel fingers merged) and every other block is its schematic. tt is typical at 1.2 V and 27 C, ss_cold ss at 1.08 V and -40 C with wcs passives, ff_hot ff at 1.32 V and 125 C with bcs passives.
+The table lists every row of the specification and of the project. Every figure comes from the CI run of commit 89f0d7d. In every simulation the OTA, the CMFB and the DAC switch are their extracted layouts (capacitance only, parallel fingers merged) and every other block is its schematic. tt is typical at 1.2 V and 27 C, ss_cold ss at 1.08 V and -40 C with wcs passives, ff_hot ff at 1.32 V and 125 C with bcs passives.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot) | Source | Status |
 |---|---|---|---|---|
-| sndr_model | at least 76 dB | 78.31 / 79.18 / 77.20 dB | model | met |
-| sndr_model_stretch | at least 80 dB | 78.31 / 79.18 / 77.20 dB | model | not met (stretch) |
-| sndr_jitter (0.001 Ts) | at least 63 dB | 67.90 / 67.67 / 67.49 dB | model | met |
-| sndr_jitter_stretch | at least 66 dB | 67.90 / 67.67 / 67.49 dB | model | met (stretch) |
+| sndr_model | at least 76 dB | 78.32 / 79.24 / 77.18 dB | model | met |
+| sndr_model_stretch | at least 80 dB | 78.32 / 79.24 / 77.18 dB | model | not met (stretch) |
+| sndr_jitter (0.001 Ts) | at least 63 dB | 67.56 / 67.79 / 67.80 dB | model | met |
+| sndr_jitter_stretch | at least 66 dB | 67.56 / 67.79 / 67.80 dB | model | met (stretch) |
 | jitter_reference_1m, _3m | at most 1.5 dB | 0.029 and 0.135 dB | model and event-driven reference | met |
 | model_agreement (avg_gap) | at most 0.015 | 0.000 / 0.000 / 0.000 | model and transistors | met |
 | bitstream_fast_typical, bitstream_fast | at most 0.02 | 0.000 / 0.000 / 0.000 | extracted | met |
@@ -46,16 +46,16 @@ The table lists every row of the specification and of the project. The transisto
 | ota_gain_swing (own) | at least 60 dB | 61.39 / 66.31 / 61.27 dB | extracted | met |
 | dac_switch_ron (own) | at most 100 ohm | 41.5 / 53.4 / 32.2 ohm | extracted | met |
 | dac_edges_fast, _slow, _fast_mismatch (own) | 0 | 0 at every corner and sample | extracted | met |
-| reset_residue_fast, _slow (own) | at most 20 mV | 0.82 / 14.62 / 0.37 mV fast, 0.73 / 12.79 / 0.21 mV slow | extracted | met |
+| reset_residue_fast, _slow (own) | at most 20 mV | 0.82 / 14.62 / 0.37 mV fast, 0.73 / 12.70 / 0.21 mV slow | extracted | met |
 | swing_fast, swing_slow (own) | at most 0.31 V | 0.148 / 0.176 / 0.155 V fast, 0.189 / 0.187 / 0.186 V slow | extracted | met |
 
-The model takes, at each corner, the passives of both integrators from the kit at that corner and the netlists' sizes, the DAC switch resistance, the DAC edge as integrator1's output shows it (0.5615, 0.5662 and 0.5632 of a period), the OTA's gain and offset, each integrator's loop bandwidth, the comparator's offset and the .noise spectrum of integrator1, and runs the exact discretisation of the continuous-time loop with a tone at -6 dBFS near fB/5. Its coefficients agree with the hand-worked impulse-invariant terms of the 0.5 to 1.5 pulse and of a second pulse in the tests. The SNDR falls with the RC spread, which the specification leaves untrimmed: 73.2 dB at typical passives and 125 C, 68.8 dB at bcs passives and -40 C and 64.7 dB at wcs passives and 125 C (`make model-sweep`, doc/model_sweep.rst); these rows of the project stand unmet in signoff/pending.
+The model takes, at each corner, the passives of both integrators from the kit at that corner and the netlists' sizes, the DAC switch resistance, the DAC edge as integrator1's output shows it (0.5615, 0.5662 and 0.5632 of a period), the OTA's gain and offset, each integrator's loop bandwidth, the comparator's offset and the .noise spectrum of integrator1, and runs the exact discretisation of the continuous-time loop with a tone at -6 dBFS near fB/5. Its coefficients agree with the hand-worked impulse-invariant terms of the 0.5 to 1.5 pulse and of a second pulse in the tests. The SNDR falls with the RC spread, which the specification leaves untrimmed: 73.2 dB at typical passives and 125 C, 68.8 dB at bcs passives and -40 C and 64.7 dB at wcs passives and 125 C (`make model-sweep` with the block figures of a model run at tt of commit 88558bd, doc/model_sweep.rst); these rows of the project stand unmet in signoff/pending.
 
 The drawn leaves have sign-off configurations of their own, each with a row on the block alone from its extracted layout: the OTA's gain across the held swing with integrator1's load (66.64 / 67.43 / 62.89 dB, against 60 dB), the CMFB node's settling after an output common-mode step (6 / 5 / 6 cycles, against 10) and the DAC switch's Ron. All three pass DRC with the kit's deck and LVS against their schematics.
 
-Four faults are planted as patches on copies of the project. A via of the DAC switch's layout placed 0.11 um from a source strip fails DRC (`signoff run signoff/dac_switch.toml`); the replica sink of cmref entered with one finger's width as its total width (cmfb_replica_width) fails cmfb_settling with 38 cycles at every corner, where the product gives 2 to 4 (CI run of commit 10c1c58). Integrator2's C0 banks with three units a side in place of two (c0_three_units), which puts k0 at 1.0 in place of 0.67, fail sndr_model with 74.28 dB at ss_cold, the corner of the highest figure (`signoff sim` on a patched copy of commit 88558bd). int_reset released one clock edge early (int_reset_early) fails logic_bench with 169 mismatches (`signoff sim` on a patched copy). `signoff run` checks all four on every landing.
+Four faults are planted as patches on copies of the project, and the same CI run catches each. A via of the DAC switch's layout placed 0.11 um from a source strip fails DRC (`signoff run signoff/dac_switch.toml`). The replica sink of cmref entered with one finger's width as its total width (cmfb_replica_width) fails cmfb_settling with 38 cycles at tt, ss_cold and ff_hot, where the product gives 2 to 4. Integrator2's C0 banks with three units a side in place of two (c0_three_units), which puts k0 at 1.0 in place of 0.67, fail sndr_model with 74.07, 74.35 and 73.30 dB at tt, ss_cold and ff_hot, where the product gives 78.32, 79.24 and 77.18 dB. int_reset released one clock edge early (int_reset_early) fails logic_bench with 169 mismatches.
 
-CI took 2629 s of wall time in the run of commit 10c1c58. Rows that are not met stand in signoff/pending with their figures, which CI prints: the CPU time of a loop run (Attempts on the CPU time of a loop run), the OTA's gain at ff, 1.08 V and 125 C and the integrator swing at rho 0.61, two crossing cases outside CI (Crossing corners), and the model's SNDR at the three points of the RC spread above.
+CI took 3820 s of wall time, 220 s over the 60 minutes that CI must take at most (Attempts on the wall time of CI; row ci_wall_time of signoff/pending). Rows that are not met stand in signoff/pending with their figures, which CI prints: the CPU time of a loop run (Attempts on the CPU time of a loop run), the OTA's gain at ff, 1.08 V and 125 C and the integrator swing at rho 0.61, two crossing cases outside CI (Crossing corners), the model's SNDR at the three points of the RC spread above, and the wall time of CI.
 
 ## 3 Commands
 
@@ -74,4 +74,4 @@ Further targets run outside CI and record their results in doc/: `make model-swe
 
 Every row of the specification is met at the three CI corners, on transistors with the first integrator's core extracted or from the model, and the stretch row of the model's SNDR with an ideal clock is not (80 dB). The first integrator's core is drawn in Magic from one Tcl script a leaf (layout/ota.tcl, layout/cmfb.tcl, layout/dac_switch.tcl). `make netlist` builds the schematics, the layouts and their capacitance-only extraction from source. In the loop benches dsm_ctrl runs through ngspice's d_cosim and Icarus; the startup bench keeps its standard cells as transistors.
 
-Open: the OTA's gain at ff, 1.08 V and 125 C, the swing and SNDR at the passive crossings of the RC spread, and the CPU time of a loop run, each in signoff/pending with its figure. The design failures met so far are described in Design failures, the design review coverage in Design review findings and their coverage, and the attempts on rows in Attempts on the OTA gain row, Attempts on the OTA gain at ff, 1.08 V, 125 C, Attempts on the CMFB settling row and Attempts on the CPU time of a loop run, all in doc/.
+Open: the OTA's gain at ff, 1.08 V and 125 C, the swing and SNDR at the passive crossings of the RC spread, the CPU time of a loop run and the wall time of CI, each in signoff/pending with its figure. The design failures met so far are described in Design failures, the design review coverage in Design review findings and their coverage, and the attempts on rows in Attempts on the OTA gain row, Attempts on the OTA gain at ff, 1.08 V, 125 C, Attempts on the CMFB settling row, Attempts on the CPU time of a loop run and Attempts on the wall time of CI, all in doc/.
