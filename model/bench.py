@@ -197,10 +197,8 @@ def bench_agreement():
     print(f"loop_points = {cost['points']:.0f}")
     print(f"loop_iterations = {cost['iterations']:.0f}")
     transistor = behavioural_loop.transistor_start(run, 256, 0)
-    state = np.zeros(len(loop.states(params)))
-    names = loop.states(params)
-    for index, name in enumerate(names):
-        state[index] = transistor["state"][int(name[1]) - 1] / blocks.FULL_SCALE
+    # Each lag state starts at its integrator's measured output
+    state = np.array([transistor["state"][int(name[1]) - 1] / blocks.FULL_SCALE for name in loop.states(params)])
     bits = loop.simulate(params, 256, dc=transistor["target"], state=state, dac_start=transistor["y_static"],
                          clip=clip_level())
     model_average = float(np.mean(bits))

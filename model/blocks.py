@@ -140,20 +140,15 @@ def statistics(output):
 
 
 def read_pairs(path):
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise BlockError(f"{path}:{number}: expected a name and a value")
-            try:
-                values[words[0]] = float(words[1])
-            except ValueError:
-                raise BlockError(f"{path}:{number}: {words[1]!r} is not a number") from None
-            if not math.isfinite(values[words[0]]):
-                raise BlockError(f"{path}:{number}: {words[0]} is not finite")
+    """The 'name value' lines that a deck echoed, read as the bench
+    measurements read them, each value also finite."""
+    try:
+        values = measure.read_params(path)
+    except MeasureError as error:
+        raise BlockError(str(error)) from None
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise BlockError(f"{path}: {name} is not finite")
     return values
 
 

@@ -170,14 +170,6 @@ def input_terms(params, sys, gamma, cycles, dc, amplitude, frequency, phase, noi
     return terms
 
 
-def input_noise(sigma, cycles, seed):
-    """Seeded white noise whose in-band power equals that of the measured
-    input-referred noise: sigma = vn_inband * sqrt(OSR), in full-scale units."""
-    if sigma == 0:
-        return None
-    return np.random.default_rng(seed).normal(0.0, sigma, cycles)
-
-
 def shaped_noise(frequency, psd, cycles, seed):
     """Seeded noise with a measured one-sided spectrum: frequency in units of
     the clock rate, psd in full-scale units squared per unit of that
