@@ -512,6 +512,7 @@ def bench_ota_loop(folder):
             print(f"held_high_int{stage}_{mode}_v = {levels[-1] / 2:.4f}")
 
     print(f"gain_db = {worst(gains.values(), 'min'):.2f}")
+    print(f"gain_fast_db = {worst([gains[('fast', s)] for s in '12'], 'min'):.2f}")
     print(f"gain_swing_db = {worst(swings.values(), 'min'):.2f}")
     print(f"pm_deg = {worst([margins[('fast', s)] for s in '12'], 'min'):.2f}")
     print(f"pm_slow_deg = {worst([margins[('slow', s)] for s in '12'], 'min'):.2f}")

@@ -339,6 +339,7 @@ def test_bench_ota_loop_known_answer(tmp_path, capsys):
     assert figures["pm_slow_deg"] == pytest.approx(two_pole_answer(6e6, 10e6)[1], abs=1.0)
     assert figures["ugbw_mhz"] == pytest.approx(two_pole_answer(40e6, 80e6)[0] / 1e6, rel=0.02)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2000), abs=0.1)
+    assert figures["gain_fast_db"] == pytest.approx(20 * math.log10(3000), abs=0.1)
     assert figures["gain_swing_db"] == pytest.approx(20 * math.log10(0.6 * 2000), abs=0.1)
     assert figures["held_high_int1_fast_v"] == pytest.approx(0.38, abs=1e-3)
 
@@ -353,6 +354,7 @@ def test_bench_ota_loop_worst_in_both_orders(tmp_path, capsys):
     assert figures["pm_deg"] == pytest.approx(two_pole_answer(40e6, 80e6)[1], abs=1.0)
     assert figures["pm_slow_deg"] == pytest.approx(two_pole_answer(6e6, 10e6)[1], abs=1.0)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2000), abs=0.1)
+    assert figures["gain_fast_db"] == pytest.approx(20 * math.log10(2000), abs=0.1)
 
 
 def test_bench_ota_loop_output_past_the_swing_fails(tmp_path):
