@@ -114,7 +114,7 @@ proc abba {d flip} {
 
 set yrail1  {0.0 1.0}
 set yrailv  {42.4 43.4}
-set yrail2  {68.8 69.8}
+set yrail2  {71.8 72.8}
 set xrail   31.3
 set xstrapn 18.5
 set xstrapv 31.0
@@ -126,8 +126,8 @@ set yE 25.0
 set yF 36.0
 set yG 44.2
 set yH 53.0
-set yI 58.2
-set yJ 64.0
+set yI 59.7
+set yJ 67.0
 
 # Risers
 set xtail   0.0
@@ -154,12 +154,14 @@ foreach xv $xs net $strips {
 set yref [expr {$yB + 1.2}]
 via1 $xref $yref
 
-# MD, the cascode gate diode, on the tail beside row B
+# MD, the cascode gate diode, on the tail beside row B, its drain under the
+# vcas riser
 set ymd 4.3
-lassign [fingers md nmos 1 4 1 14.5 $ymd 1 0] xs
+set xmd [expr {$xvcas - 0.5 * (1.5 + 0.38)}]
+lassign [fingers md nmos 1 1.5 1 $xmd $ymd 1 0] xs
 lassign $xs xmds xmdd
 via1 $xmds [extend tail b $xmds]
-rect metal1 14.5 [expr {$ymd + 0.22}] [expr {$xmdd + 0.18}] [expr {$ymd + 1.30}]
+rect metal1 $xmd [expr {$ymd + 0.22}] [expr {$xmdd + 0.18}] [expr {$ymd + 1.30}]
 via1 $xmdd 4.7
 
 # ------------------------------------------------------------------------------
@@ -246,11 +248,12 @@ wire metal1 0.26 $xs9 [lindex $yrailv 1] $xs9 [expr {$yG + 1.0}]
 via1 $xg9 $ytop
 via1 $xd9 [expr {$yG + 2.8}]
 
-lassign [fingers mrp pmos 3.5 1 2 $xref $yG 1 0] xs xg ytop
+set wrp 5.25
+lassign [fingers mrp pmos $wrp 0.75 2 $xref $yG 1 0] xs xg ytop
 foreach xv [list [lindex $xs 0] [lindex $xs 2]] {
     wire metal1 0.26 $xv [lindex $yrailv 1] $xv [expr {$yG + 0.5}]
 }
-rect metal1 [lindex $xg 0] [expr {$yG + 3.5 - 0.2}] [lindex $xg 1] [expr {$yG + 3.5 + 0.30}]
+rect metal1 [lindex $xg 0] [expr {$yG + $wrp - 0.2}] [lindex $xg 1] [expr {$yG + $wrp + 0.30}]
 via1 $xref [expr {$yG + 1.8}]
 
 # ------------------------------------------------------------------------------
@@ -258,14 +261,14 @@ via1 $xref [expr {$yG + 1.8}]
 # ------------------------------------------------------------------------------
 # Only the sum of the two currents is used, so the halves need not be
 # interleaved. The out1n gates reach the out1n riser on their right; the out1p
-# gates climb to the out1p gate bus of row H on a riser of their own, midway
-# between two gate vias of that row.
+# gates climb to the out1p gate bus of row H on a riser of their own, which
+# lands on the gate via of that row's fourth finger.
 
 set yq  [expr {$yG + 0.375}]
 set xq  -17.0
-set xqp -20.69
+set xqp -19.775
 set strips {VDDA IREP VDDA IREP VDDA}
-lassign [row q pmos 3 1 $xq $yq 1 0 $strips {out1p out1p out1n out1n} \
+lassign [row q pmos 4.5 0.75 $xq $yq 1 0 $strips {out1p out1p out1n out1n} \
     {out1p top out1n top} {IREP 1.5}] xs xg ytop
 foreach xv $xs net $strips {
     if {$net eq "VDDA"} { wire metal1 0.26 $xv [lindex $yrailv 1] $xv [expr {$yq + 0.6}] }
@@ -294,8 +297,15 @@ foreach tag {h i} yrow [list $yH $yI] flip {0 1} {
     }
     lappend gates tie
     set sides [expr {$flip ? {out1n bottom out1p top} : {out1n top out1p bottom}}]
-    row $tag pmos 3 1 0 $yrow 1 1 $strips $gates $sides {VDDA 0.6 OUTP 1.5 OUTN 2.4}
+    row $tag pmos 4.5 0.75 0 $yrow 1 1 $strips $gates $sides {VDDA 0.6 OUTP 1.5 OUTN 2.4}
 }
+
+# Well tie between H and I: the rail tie below row G is more than 20 um from
+# the top of row I
+set ytie [expr {($yH + 4.5 + 0.22 + $yI - 0.22) / 2.0}]
+rect metal1 -23.0 [expr {$ytie - 0.25}] 23.0 [expr {$ytie + 0.25}]
+rect nsd -22.9 [expr {$ytie - 0.3}] 22.9 [expr {$ytie + 0.3}]
+rect nsc -22.8 [expr {$ytie - 0.15}] 22.8 [expr {$ytie + 0.15}]
 
 # ------------------------------------------------------------------------------
 # Row J: stage-two sinks, interdigitated over 20 drain strips
@@ -353,8 +363,9 @@ riser [expr {-$xout}] [list [extend OUTP h [expr {-$xout}]] [extend OUTP i [expr
 riser $xout [list [extend OUTN h $xout] [extend OUTN i $xout] [lindex $bus(OUTN,j) 2]]
 foreach o {-1 1} {
     set xv [expr {$o * $xvdd}]
-    riser $xv [list [expr {[lindex $yrailv 1] - 0.5}] [lindex $bus(VDDA,h) 2] [lindex $bus(VDDA,i) 2]]
+    riser $xv [list [expr {[lindex $yrailv 1] - 0.5}] [lindex $bus(VDDA,h) 2] [lindex $bus(VDDA,i) 2] $ytie]
     via1 $xv [expr {[lindex $yrailv 1] - 0.5}]
+    via1 $xv $ytie
 }
 
 # ------------------------------------------------------------------------------
@@ -369,7 +380,7 @@ set ymsp 30.5
 foreach o {-1 1} half {P N} out {OUTP OUTN} {
     set xrz  [expr {$o * 23.0}]
     set xrz2 [expr {$o * 28.5}]
-    lassign [resistor rz$half  1 8  $xrz  8.0] y0 y1
+    lassign [resistor rz$half  1 6.5 $xrz 7.25] y0 y1
     lassign [resistor rz2$half 1 20 $xrz2 14.0] - y2
     wire metal2 0.3 $xrz2 $yzero [expr {$o * $xout1}] $yzero
 
@@ -433,7 +444,7 @@ foreach yr [list $yrail1 $yrail2] {
 rect nsd -22.9 [expr {[lindex $yrailv 0] + 0.15}] 22.9 [expr {[lindex $yrailv 1] - 0.15}]
 rect nsc -22.8 [expr {[lindex $yrailv 0] + 0.25}] 22.8 [expr {[lindex $yrailv 1] - 0.25}]
 rect nwell -22.3 35.0 22.3 52.0
-rect nwell -29.9 52.0 29.9 62.0
+rect nwell -29.9 52.0 29.9 65.0
 rect nwell -25.0 30.0 -22.3 52.0
 rect nwell 22.3 30.0 25.0 52.0
 
@@ -443,9 +454,9 @@ foreach o {-1 1} {
     rect psd [expr {$xv - 0.2}] 0.15 [expr {$xv + 0.2}] [expr {$yD + 6.3}]
     rect psc [expr {$xv - 0.1}] [expr {[lindex $yrail1 1] + 0.1}] [expr {$xv + 0.1}] [expr {$yD + 6.2}]
     set xv [expr {$o * $xstrapv}]
-    wire metal3 0.4 $xv 0.5 $xv 69.3
+    wire metal3 0.4 $xv 0.5 $xv 72.3
     stack $xv 0.5 1 3
-    stack $xv 69.3 1 3
+    stack $xv 72.3 1 3
 }
 
 # ------------------------------------------------------------------------------

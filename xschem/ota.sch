@@ -103,7 +103,7 @@ C {lab_pin.sym} 1460 200 0 0 {name=l18 lab=vcas}
 C {lab_pin.sym} 1500 230 0 1 {name=l19 lab=c1p}
 C {lab_pin.sym} 1500 200 0 1 {name=l20 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MD
-l=4u
+l=1.5u
 w=1u
 ng=1
 m=1
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1820 170 0 1 {name=l21 lab=vcas}
 C {lab_pin.sym} 1780 200 0 0 {name=l22 lab=vcas}
 C {lab_pin.sym} 1820 230 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 1820 200 0 1 {name=l24 lab=VSSA}
-T {long diode on the tail keeps 0.1 V on M1 at ss_cold, slow range} 1840 240 0 0 0.2 0.2 {}
+T {diode on the tail, M1 in saturation from -40 to 125 C in both ranges} 1840 240 0 0 0.2 0.2 {}
 T {Stage-one loads} 160 370 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 460 0 0 {name=M3
 l=2u
@@ -273,16 +273,16 @@ C {lab_pin.sym} 1500 750 0 1 {name=l59 lab=VSSA}
 C {lab_pin.sym} 1500 720 0 1 {name=l60 lab=VSSA}
 T {one VBN unit} 1520 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 720 0 0 {name=MRP
-l=1u
-w=7u
+l=0.75u
+w=10.5u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.03p
-ad=1.015p
-ps=15.16u
-pd=7.58u
+as=3.045p
+ad=1.5225p
+ps=22.16u
+pd=11.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 750 0 1 {name=l61 lab=vref1}
 C {lab_pin.sym} 1780 720 0 0 {name=l62 lab=vref1}
@@ -291,33 +291,33 @@ C {lab_pin.sym} 1820 720 0 1 {name=l64 lab=VDDA}
 T {M5 scaled to one sink unit, so stage one sits where M5 gives the nominal current} 1840 760 0 0 0.2 0.2 {}
 T {Stage two} 160 890 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 980 0 0 {name=M5
-l=1u
-w=120u
+l=0.75u
+w=180u
 ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=18.27p
-ad=17.4p
-ps=138.18u
-pd=131.6u
+as=27.405p
+ad=26.1p
+ps=201.18u
+pd=191.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1010 0 1 {name=l65 lab=OUTP}
 C {lab_pin.sym} 180 980 0 0 {name=l66 lab=out1n}
 C {lab_pin.sym} 220 950 0 1 {name=l67 lab=VDDA}
 C {lab_pin.sym} 220 980 0 1 {name=l68 lab=VDDA}
-T {stage-two drive} 240 1020 0 0 0.2 0.2 {}
+T {low current density: stage one sits high enough for M1C at 1.08 V, 125 C} 240 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 980 0 0 {name=M6
-l=1u
-w=120u
+l=0.75u
+w=180u
 ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=18.27p
-ad=17.4p
-ps=138.18u
-pd=131.6u
+as=27.405p
+ad=26.1p
+ps=201.18u
+pd=191.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 1010 0 1 {name=l69 lab=OUTN}
 C {lab_pin.sym} 500 980 0 0 {name=l70 lab=out1p}
@@ -359,7 +359,7 @@ C {lab_pin.sym} 1180 980 0 1 {name=l80 lab=VSSA}
 T {Miller compensation} 160 1150 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 200 1240 0 0 {name=RZP
 w=1u
-l=8u
+l=6.5u
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -367,7 +367,7 @@ b=0
 m=1}
 C {lab_pin.sym} 200 1210 0 1 {name=l81 lab=out1n}
 C {lab_pin.sym} 200 1270 0 1 {name=l82 lab=cp}
-T {about 2.2 kOhm, zero for the fast range} 240 1280 0 0 0.2 0.2 {}
+T {about 1.8 kOhm, zero for the fast range} 240 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 1240 0 0 {name=CCP
 model=cap_cmim
 w=34u
@@ -379,7 +379,7 @@ C {lab_pin.sym} 520 1270 0 1 {name=l84 lab=OUTP}
 T {1.7 pF Miller cap} 560 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 1240 0 0 {name=RZN
 w=1u
-l=8u
+l=6.5u
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -501,33 +501,33 @@ C {lab_pin.sym} 520 1730 0 1 {name=l111 lab=sn}
 C {lab_pin.sym} 520 1790 0 1 {name=l112 lab=OUTN}
 T {Stage-two replica} 160 2070 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2160 0 0 {name=MQ5
-l=1u
-w=6u
+l=0.75u
+w=9u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.74p
-ad=0.87p
-ps=13.16u
-pd=6.58u
+as=2.61p
+ad=1.305p
+ps=19.16u
+pd=9.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 2190 0 1 {name=lMQ5d lab=IREP}
 C {lab_pin.sym} 180 2160 0 0 {name=lMQ5g lab=out1n}
 C {lab_pin.sym} 220 2130 0 1 {name=lMQ5s lab=VDDA}
 C {lab_pin.sym} 220 2160 0 1 {name=lMQ5b lab=VDDA}
-T {M5 / 20, two of its 3 um fingers; cmref holds IREP at VCM} 240 2200 0 0 0.2 0.2 {}
+T {M5 / 20, two of its 4.5 um fingers; cmref holds IREP at VCM} 240 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 2160 0 0 {name=MQ6
-l=1u
-w=6u
+l=0.75u
+w=9u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.74p
-ad=0.87p
-ps=13.16u
-pd=6.58u
+as=2.61p
+ad=1.305p
+ps=19.16u
+pd=9.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 540 2190 0 1 {name=lMQ6d lab=IREP}
 C {lab_pin.sym} 500 2160 0 0 {name=lMQ6g lab=out1p}
