@@ -118,7 +118,7 @@ ss_bcs_cold      0.6145    68.40        63.75        67.34       66.89       75.
 ff_wcs_hot       1.6383    50.31        43.73        63.03       59.88       75.47       80.27
 ===============  ========  ===========  ===========  ==========  ==========  ==========  ==========
 
-Gain and swing are integrator1's, the lower of the two integrators at every corner; the phase margins are the lower of the two. The holds are read with the two-cycle average of Design failures, 1.30, from the waveforms of these runs; the three-cycle average of the bench as run read the swing up to 0.9 dB away from these (66.00 against 65.11 dB in the fast range at ss_typ_cold). The held levels land at -0.36 and +0.38 to +0.40 V a side at every corner, so the staircase defect of section 3.1 is mended. Its rows at the two -40 C crossings are met. At ff, 1.08 V and 125 C the amplifier itself falls short: 50.2 dB at mid-scale in the fast range. A DC deck of the OTA at that corner puts the cascode M1C at 37 mV of drain voltage against 195 mV of saturation voltage. At 1.08 V the stage-one outputs sit one M5 source-gate voltage (0.47 V) below VDDA, while the tail (0.32 V, set by VCM less the input pair's gate voltage), the input pair and the cascode need about 0.69 V under them. Three attempts to mend it are recorded in Attempts on the OTA gain at ff, 1.08 V, 125 C, and the case stands in the pending list as crossing_ota_gain_hot_low with their best figure.
+Gain and swing are integrator1's, the lower of the two integrators at every corner; the phase margins are the lower of the two. The holds are read with the two-cycle average of Design failures, 1.30, from the waveforms of these runs; the three-cycle average of the bench as run read the swing up to 0.9 dB away from these (66.00 against 65.11 dB in the fast range at ss_typ_cold). The held levels land at -0.36 and +0.38 to +0.40 V a side at every corner, so the staircase defect of section 3.1 is mended. Its rows at the two -40 C crossings are met. At ff, 1.08 V and 125 C the amplifier itself falls short: 50.2 dB at mid-scale in the fast range. A DC deck of the OTA at that corner puts the cascode M1C at 37 mV of drain voltage against 195 mV of saturation voltage. At 1.08 V the stage-one outputs sit one M5 source-gate voltage (0.47 V) below VDDA, while the tail (0.32 V, set by VCM less the input pair's gate voltage), the input pair and the cascode need about 0.69 V under them. Three attempts to mend it were recorded in Attempts on the OTA gain at 1.08 V, 125 C, which gives the fourth, taken, and section 5 the runs after it.
 
 The reset residue at rho 0.61 is 19.3 mV in integrator1 (21.7 mV in the run of section 2), within the project's 20 mV, so the case of section 3.2 is met. The integrator peaks at rho 0.61 are 0.288 V (integrator1) and 0.347 V (integrator2) a side, against 0.202 and 0.229 V in the run of section 2: the bitstream holds runs of up to ten ones in the first half of the window, where integrator2 swings 0.67 V differentially, and the more regular pattern of the second half peaks near 0.2 V. At rho 0.61 every loop coefficient is 1.64 times its nominal value, so the swing row, 0.31 V a side, is missed there; the case stands in the pending list as crossing_swing, and the model's sweep over rho, which is not built yet, is where the swing at the passive crossings is to be read against amplitude.
 
@@ -126,3 +126,50 @@ The reset residue at rho 0.61 is 19.3 mV in integrator1 (21.7 mV in the run of s
 ----------------------------
 
 cmfb_step runs both integrators open, with the DACs alternating each cycle. Its resets opened on a decision edge, so integrator1's mean output sat half a DAC step off zero, and integrator2 integrated that mean through R12 until it left its swing and took its common mode 46 mV below VCM (Design failures, 1.29). With the resets opened in the middle of a decision, the mended bench gives 4 cycles at ss_typ_cold and 2 cycles at ff_typ_hot_low (``signoff sim`` of each crossing on commit 554b1cb), and 2 cycles at tt.
+
+5 Runs after the stage-two change
+=================================
+
+Commit 189fda5 adds tt and ss at 1.08 V and 125 C with typical passives (tt_typ_hot_low, ss_typ_hot_low) to the crossing corners, with the row ota_gain_fast, the OTA's gain at mid-scale in the fast range, at every corner of the configuration. On that commit ota_loop gives 49.35 and 48.49 dB there, so the miss of section 4 holds at every process. Commit e68ba1d moves the OTA's stage two to half its current density and shortens the cascode-gate diode (Attempts on the OTA gain at 1.08 V, 125 C, section 5). Each case below was run with ``signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0`` on that commit, each in its own copy (OTA, CMFB and DAC switch extracted, the other blocks from their schematics).
+
+The table gives ota_loop.
+
+===============  ========  ===========  ===========  ==========  ==========  ==========  ==========
+Corner           rc_ratio  Gain fast    Swing fast   Gain slow   Swing slow  PM fast     PM slow
+                           (dB)         (dB)         (dB)        (dB)        (deg)       (deg)
+===============  ========  ===========  ===========  ==========  ==========  ==========  ==========
+tt_typ_hot_low   1.3072    63.92        58.81        63.22       61.79       77.76       82.75
+ss_typ_hot_low   1.3072    63.72        58.45        63.89       61.66       78.84       83.99
+ff_typ_hot_low   1.3072    63.82        58.65        63.05       60.59       76.77       81.98
+ff_wcs_hot       1.6383    63.92        58.35        63.55       60.66       81.12       84.49
+ss_typ_cold      0.7935    70.56        67.46        68.28       see below   84.48       81.02
+ss_bcs_cold      0.6145    70.31        67.21        67.71       see below   79.74       78.88
+ff_fast_cold     0.7935    70.36        62.24        69.87       see below   73.97       84.37
+===============  ========  ===========  ===========  ==========  ==========  ==========  ==========
+
+Gain and swing are integrator1's, the lower of the two integrators at 125 C; at -40 C the lowest gain over both integrators and both ranges is the one given in the slow column, and the lowest swing over both is above 62.2 dB. The phase margins are the lower of the two integrators. The gain at mid-scale is met at every corner. The swing row is missed by integrator1 in the fast range at the four 125 C corners, where the outer held levels leave the stage-two PMOS 0.15 V and the sink 0.19 V; it stands in the pending list as crossing_ota_gain_swing_hot_low.
+
+The other benches give:
+
+=============  ===============  ==========================================================  =======
+Bench          Corner           Figures                                                     Verdict
+=============  ===============  ==========================================================  =======
+cmfb_step      ss_typ_cold      4 cycles; common mode -2.2 to 2.3 mV from VCM before the    met
+                                step
+cmfb_step      ff_typ_hot_low   2 cycles; common mode 1.3 to 4.4 mV from VCM before the     met
+                                step
+startup        ss_typ_cold      ready 5.78 us (slow range; 5.04 us fast); IBIAS pin         met
+                                0.4213 V, 0.6587 V of headroom
+startup        ff_typ_hot_low   ready 5.78 us (slow range; 5.04 us fast); IBIAS pin         met
+                                0.2694 V, 0.8106 V of headroom; MB0 carries 0.99969 of
+                                IBIAS in the fast range
+loop_fast      ss_bcs_cold      avg_error 0.000, power 1.340 mW, common mode 2.8 mV at the  miss
+                                window start, 0 DAC edges outside the window; peaks
+                                0.287 V (integrator1) and 0.347 V (integrator2) a side;
+                                reset residue 19.3 mV in integrator1
+loop_fast      ff_wcs_hot       avg_error 0.0078, power 1.406 mW, common mode 3.2 mV,       met
+                                0 DAC edges outside; peaks 0.123 and 0.116 V; reset
+                                residue 0.51 mV
+=============  ===============  ==========================================================  =======
+
+The loop_fast miss at ss_bcs_cold is the swing of section 4 (crossing_swing in the pending list). dac_switch and retime_hold contain no part of the OTA and were not rerun.

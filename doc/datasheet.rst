@@ -229,5 +229,5 @@ The first integrator's core is drawn: the OTA (163.4 x 80.4 um, with its Miller 
 
 - No trim: SNDR falls below 76 dB outside the temperature ranges of section 6.
 - The noise is an estimate from .noise of integrator1; the slow range's noise is not simulated.
-- The OTA's gain falls to about 50 dB at ff, 1.08 V, 125 C (Crossing corners), a corner outside the CI set.
+- At 1.08 V and 125 C, at every process, the OTA keeps at least 63 dB of gain at mid-scale but 58.4 dB across integrator1's outputs held at +0.38 and -0.36 V a side, past the 0.31 V of swing (Crossing corners, section 5).
 - A loop run of the transistor bench costs about 9.5 minutes of CPU against the 6 aimed at.

@@ -109,6 +109,9 @@ L2     retiming latch hold margin not run             low       retime_hold at f
 L3     CK and CKB from paths of different depth       low       not changed yet                                       open
 L4     supply sequencing and tie                      low       the datasheet, section 9.2, ties VDDA and VDDD and    done
                                                                 holds the references off until VDDA is up
+L5     OTA gain 49 to 51 dB at 1.08 V, 125 C          medium    stage two at half its density, shorter cascode-gate   done
+                                                                diode; crossing row ota_gain_fast at tt, ss and ff
+                                                                there (Crossing corners, section 5)
 =====  =============================================  ========  ====================================================  ======
 
 2 Pre-roll of the loop window
@@ -192,7 +195,7 @@ ss_cold  68.24             66.31                51.51
 ff_hot   64.57             61.27                30.31
 =======  ================  ===================  ==================
 
-The OTA alone, with integrator1's 20 kOhm load, gives at least 62.89 dB at ff_hot across the same held levels (row ota_alone_gain of the OTA's own sign-off, extracted layout). At ss, 1.08 V and -40 C the amplifier keeps 66.31 dB across the swing. At ff, 1.08 V and 125 C, a crossing corner outside CI, it falls to 50.2 dB (Crossing corners, section 4). Three attempts to mend that are recorded in Attempts on the OTA gain at ff, 1.08 V, 125 C; the best gives 61.7 dB at mid-scale and 57.1 dB across the held levels there and is not taken.
+The OTA alone, with integrator1's 20 kOhm load, gives at least 62.49 dB at ff_hot across the same held levels (row ota_alone_gain of the OTA's own sign-off, extracted layout, commit e68ba1d). At 1.08 V and 125 C the amplifier keeps 63.05 dB at mid-scale at tt, ss and ff, and 58.35 to 58.81 dB across the held levels of integrator1 in the fast range (Crossing corners, section 5).
 
 5 IBIAS pin compliance
 ======================

@@ -196,3 +196,8 @@ In the CI run of commit f0be7ac, in a clone whose path holds capitals, the agree
 ---------------------
 
 The CI run of commit f0be7ac took 4108 s against the bar of 60 minutes. Sign-off runs the benches in the order of the rows of the locked limits, which puts the model and agreement benches first and the loop benches last, so the tail of the run is the three loop_slow runs. It runs the planted faults one after another, and the C0 fault added the model bench at three corners (721 s for the three faults, against 322 s before). The hung co-simulation of section 1.37 also held one core for 33 minutes. The model command now runs its block benches three at a time, each ngspice on one thread in its own folder, with a comparator ramp of 8 cycles a side (the model reads the threshold to 3 mV, and 40 mV moves neither its SNDR nor its average); the agreement bench runs its transistor loop beside its block benches.
+
+1.39 OTA gain at 1.08 V and 125 C at every process
+---------------------------------------------------
+
+The crossing runs took ff alone at 1.08 V and 125 C, where ota_loop gave 50.17 dB. Run at tt and ss there (commit 189fda5, typical passives), it gave 49.35 and 48.49 dB in the fast range against 60. The stage-one outputs sit one M5 source-gate voltage below VDDA, and the tail sits one input-pair gate voltage below VCM. Both voltages move together with process, so the room left for M1 and M1C, 0.27 to 0.29 V, is set by supply and temperature, and M1C had 30 to 37 mV of drain voltage at every process. M5 and M6 now run at half their former density (180/0.75 um against 120/1 um), which lifts the stage-one outputs by 0.07 V, and the cascode-gate diode MD is 1/1.5 um in place of 1/4 um, which moves the cascode gate 0.14 V closer to the tail. The shorter M5 keeps the gate capacitance of the stage-one outputs, and the Miller zero resistors fall to about 1.8 kOhm. ota_loop gives 63.05 to 63.72 dB at the three corners with the OTA extracted (Attempts on the OTA gain at 1.08 V, 125 C, section 5).

@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. ota_gain_hot_low.rst          Attempts on the OTA gain at ff, 1.08 V, 125 C
+.. ota_gain_hot_low.rst          Attempts on the OTA gain at 1.08 V, 125 C
 .. ==============================================================================
 
 1 The case
@@ -99,7 +99,55 @@ Figures in brackets are those of the OTA as committed. Gain and swing are the lo
 
 The gain row at mid-scale is met at ff_typ_hot_low with this attempt, but the swing stays 2.9 dB short there. The attempt also costs 1.7 dB of gain at ff_hot, and it moves the output common mode of integrator1 2.9 to 4.4 mV further from VCM at every corner run. In the CI run loop_slow at ff_hot starts its window with the common mode 8.26 mV from VCM against the 10 mV limit, so the CI corners would be put at risk for a crossing corner. The attempt would also redraw rows H and I of the OTA's layout. It is not taken.
 
-5 Outcome
+5 Attempt four: stage two at half the density, a shorter diode
+===============================================================
+
+The same case holds at typical and slow process. ota_loop gives integrator1 49.35 dB at tt, 1.08 V, 125 C and 48.49 dB at ss, 1.08 V, 125 C in the fast range, typical passives (``signoff sim crossings/crossings.toml ota_loop`` on commit 189fda5, OTA, CMFB and DAC switch extracted). Process moves the figure by about 1 dB, because the source-gate voltage of M5, which sets the stage-one outputs, and the gate voltage of the input pair, which sets the tail, move together. The room under the stage-one outputs, VDDA less VCM less M5's source-gate voltage plus the input pair's gate voltage, is 0.27 to 0.29 V at all three, against about 0.34 V that M1 and M1C need at 125 C.
+
+This attempt lowers M5's density and shortens it at the same time. M5 and M6 become 180/0.75 um in 40 fingers of 4.5 um (twice the aspect ratio of 120/1 um and 1.1 times the gate area), MRP and the replicas MQ5 and MQ6 follow at the same density and length, MD falls from 1/4 um to 1/1.5 um, and the Miller zero resistors from 1/8 um to 1/6.5 um of rppd. The shorter length keeps the gate capacitance on the stage-one outputs, which with M5 at 240/1 um (attempt three's width) took 8 to 9 degrees off the margins at ss_cold and at ff, 1.32 V, -40 C. The diode was chosen with an ideal source in its place: the cascode gate 0.42 to 0.46 V above the tail holds both ranges at every corner, and the 1/1.5 um diode gives 0.43 to 0.50 V there.
+
+A DC deck of the OTA with an ideal common-mode loop (schematic, outputs at VCM) gives at 1.08 V and 125 C:
+
+================  ===============  ===============  ===============
+Process           Stage-one CM     M1C Vds / vdss   Tail
+================  ===============  ===============  ===============
+ff                0.685 (0.614) V  0.176 / 0.166 V  0.319 V
+tt                0.633 (0.561) V  0.158 / 0.167 V  0.285 V
+ss                0.584 (0.509) V  0.145 / 0.166 V  0.249 V
+================  ===============  ===============  ===============
+
+Figures in brackets are the OTA before the change, whose M1C had 30 to 37 mV of drain voltage.
+
+ota_alone (schematic, lowest gain across +-0.36 V a side, fast / slow range, dB) gives, against the OTA before the change in brackets:
+
+================  ===============================
+Corner            dB
+================  ===============================
+tt_hot_low        62.25 / 62.27 (46.49 / 60.57)
+ss_hot_low        61.74 / 62.66 (45.61 / 60.18)
+ff_hot_low        62.24 / 61.47 (47.44 / 60.94)
+ff_hot            64.78 / 62.48 (64.34 / 62.89)
+================  ===============================
+
+With the same sizes in 60 fingers of 3 um, the twelve combinations of tt, ss and ff with 1.08 and 1.32 V and -40 and 125 C, and tt at 1.2 V and 27 C, gave 61.49 dB at least (ff_hot_low, slow range), and every corner at or above the OTA before the change except ff_hot in the slow range (62.47 against 62.89 dB). The phase margins of the pulse runs of ota_loop (schematic, fast range, lower integrator) are 81.63, 88.75, 73.42 and 76.69 deg at tt, ss_cold, ff_hot and ff, 1.32 V, -40 C, against 76.67, 76.29, 69.55 and 68.42 deg before, and integrator1's loop bandwidth moves by -0.7, -6.8 and +1.9% at tt, ss_cold and ff_hot.
+
+ota_loop with the OTA drawn and extracted (commit e68ba1d) gives at the crossings:
+
+================  =========  ===========  ===========  ==========  ==========
+Corner            Gain (dB)  Fast (dB)    Swing (dB)   PM (deg)    PM slow
+================  =========  ===========  ===========  ==========  ==========
+tt_typ_hot_low    63.22      63.92        58.81        77.76       82.75
+ss_typ_hot_low    63.72      63.72        58.45        78.84       83.99
+ff_typ_hot_low    63.05      63.82        58.65        76.77       81.98
+ff_wcs_hot        63.55      63.92        58.35        81.12       84.49
+ss_typ_cold       68.28      70.56        67.46        84.48       81.02
+ss_bcs_cold       67.71      70.31        67.21        79.74       78.88
+ff_fast_cold      69.87      70.36        62.24        73.97       84.37
+================  =========  ===========  ===========  ==========  ==========
+
+Gain is the lowest of both integrators and both ranges at mid-scale, Fast that of the fast range, and Swing the lowest secant across the held levels. The attempt is taken.
+
+6 Outcome
 =========
 
-At 1.08 V and 125 C on ff devices the OTA has 0.61 V under its stage-one outputs and 0.15 to 0.18 V across its stage-two devices at the held levels of +0.38 V a side, against saturation voltages of 0.2 to 0.27 V. The three attempts show that the mid-scale gain can be bought back only by moving the stage-two PMOS to a lower current density, and that the gain across the held levels stays below 60 dB with every change tried. A stage two at several times the present width and a cascode bias that tracks the input pair's drain voltage over both ranges would be needed, which is a new amplifier rather than a resizing. The case stands in the pending list as crossing_ota_gain_hot_low with the figures of the OTA as committed (50.17 dB at mid-scale and 43.73 dB across the held levels at ff_typ_hot_low) and attempt three's 61.71 and 57.07 dB as the best found.
+The OTA gain holds 60 dB at mid-scale at every corner run, in both ranges. The gain across the held levels of integrator1 in the fast range stays below 60 dB at 1.08 V and 125 C (58.35 to 58.81 dB), because at the outer held levels, +0.38 and -0.36 V a side, the stage-two PMOS has 0.15 V and the sink 0.19 V across it. It stands in the pending list as crossing_ota_gain_swing_hot_low.

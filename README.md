@@ -74,4 +74,4 @@ Further targets run outside CI and record their results in doc/: `make model-swe
 
 Every row of the specification is met at the three CI corners, on transistors with the first integrator's core extracted or from the model, and the stretch row of the model's SNDR with an ideal clock is not (80 dB). The first integrator's core is drawn in Magic from one Tcl script a leaf (layout/ota.tcl, layout/cmfb.tcl, layout/dac_switch.tcl). `make netlist` builds the schematics, the layouts and their capacitance-only extraction from source. In the loop benches dsm_ctrl runs through ngspice's d_cosim and Icarus; the startup bench keeps its standard cells as transistors.
 
-Open: the OTA's gain at ff, 1.08 V and 125 C, the swing and SNDR at the passive crossings of the RC spread, the CPU time of a loop run and the wall time of CI, each in signoff/pending with its figure. The design failures met so far are described in Design failures, the design review coverage in Design review findings and their coverage, and the attempts on rows in Attempts on the OTA gain row, Attempts on the OTA gain at ff, 1.08 V, 125 C, Attempts on the CMFB settling row, Attempts on the CPU time of a loop run and Attempts on the wall time of CI, all in doc/.
+Open: the OTA's gain across the held levels at 1.08 V and 125 C, the swing and SNDR at the passive crossings of the RC spread, the CPU time of a loop run and the wall time of CI, each in signoff/pending with its figure. The design failures met so far are described in Design failures, the design review coverage in Design review findings and their coverage, and the attempts on rows in Attempts on the OTA gain row, Attempts on the OTA gain at 1.08 V, 125 C, Attempts on the CMFB settling row, Attempts on the CPU time of a loop run and Attempts on the wall time of CI, all in doc/.
