@@ -201,3 +201,8 @@ The CI run of commit f0be7ac took 4108 s against the bar of 60 minutes. Sign-off
 ---------------------------------------------------
 
 The crossing runs took ff alone at 1.08 V and 125 C, where ota_loop gave 50.17 dB. Run at tt and ss there (commit 189fda5, typical passives), it gave 49.35 and 48.49 dB in the fast range against 60. The stage-one outputs sit one M5 source-gate voltage below VDDA, and the tail sits one input-pair gate voltage below VCM. Both voltages move together with process, so the room left for M1 and M1C, 0.27 to 0.29 V, is set by supply and temperature, and M1C had 30 to 37 mV of drain voltage at every process. M5 and M6 now run at half their former density (180/0.75 um against 120/1 um), which lifts the stage-one outputs by 0.07 V, and the cascode-gate diode MD is 1/1.5 um in place of 1/4 um, which moves the cascode gate 0.14 V closer to the tail. The shorter M5 keeps the gate capacitance of the stage-one outputs, and the Miller zero resistors fall to about 1.8 kOhm. ota_loop gives 63.05 to 63.72 dB at the three corners with the OTA extracted (Attempts on the OTA gain at 1.08 V, 125 C, section 5).
+
+1.40 Noise bench operating point at ss_cold
+-------------------------------------------
+
+In the CI run of commit 63e1379 the model and agreement benches stopped at ss_cold with "noise bench output common mode -9.7 mV from VCM", and an earlier run of the same tree read 2.7 mV there. In the fast range the slow-range Miller nodes of the OTA are reached only by switches that are off, so they have no DC path. At ss_cold with the OTA of commit e68ba1d, gmin stepping then failed, ngspice fell back to a transient start, and the outputs were left 10 to 130 mV off VCM, by a different amount from run to run. The noise deck now sets rshunt to 100 GOhm, which gives every node a DC path. The operating point then converges by gmin stepping at every corner. The cells of that CI run give -0.04, -0.49 and -1.20 mV of common-mode error at tt, ss_cold and ff_hot, and input noise of 21.27, 18.38 and 25.91 uV. tt and ff_hot read the same input noise as before, to the printed digits.

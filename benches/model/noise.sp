@@ -66,7 +66,12 @@ vc2    c2_m 0 0.55
 xc0    tc c0_m rng rngb vdda vssa cap_bank units={units_c0}
 vc0    c0_m 0 0.55
 
-.options method=gear reltol=1e-4 abstol=1e-12
+* rshunt puts 100 GOhm from every node to ground. The slow-range Miller
+* nodes of the OTA are reached only by off switches in the fast range, and
+* without a DC path there the operating point at ss_cold fell back to a
+* transient start that left the outputs 10 to 130 mV off VCM. 100 GOhm on
+* a summing node adds 1e-6 of the current noise of Rin.
+.options method=gear reltol=1e-4 abstol=1e-12 rshunt=1e11
 
 .control
 set num_threads=1
