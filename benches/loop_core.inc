@@ -93,7 +93,12 @@ vforce9 force9 0 pulse(0 1 {tforce+2.7n}  100p 100p 100p {0.5*tclk})
 .csparam nskip   = {preroll}
 .csparam tsupply = {tramp}
 
-.options method=gear reltol=1e-3 abstol=1e-10 klu
+* rshunt puts 100 GOhm from every node to ground. In the fast range the
+* slow-range Miller nodes of both OTAs are reached only by off switches, and
+* at ss_cold the kit's junctions give them almost no conductance: a mismatch
+* sample there stopped with a timestep too small during the supply ramp. 100
+* GOhm draws 5.5 pA from a summing node against 12.5 uA of input current.
+.options method=gear reltol=1e-3 abstol=1e-10 klu rshunt=1e11
 .save v(clk) v(bs) v(xdut.bsvalid) v(xdut.intrst) v(xdut.bit) v(xdut.bitb)
 +     v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(vdda) v(vddd) i(vdda) i(vddd)
 

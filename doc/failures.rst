@@ -206,3 +206,8 @@ The crossing runs took ff alone at 1.08 V and 125 C, where ota_loop gave 50.17 d
 -------------------------------------------
 
 In the CI run of commit 63e1379 the model and agreement benches stopped at ss_cold with "noise bench output common mode -9.7 mV from VCM", and an earlier run of the same tree read 2.7 mV there. In the fast range the slow-range Miller nodes of the OTA are reached only by switches that are off, so they have no DC path. At ss_cold with the OTA of commit e68ba1d, gmin stepping then failed, ngspice fell back to a transient start, and the outputs were left 10 to 130 mV off VCM, by a different amount from run to run. The noise deck now sets rshunt to 100 GOhm, which gives every node a DC path. The operating point then converges by gmin stepping at every corner. The cells of that CI run give -0.04, -0.49 and -1.20 mV of common-mode error at tt, ss_cold and ff_hot, and input noise of 21.27, 18.38 and 25.91 uV. tt and ff_hot read the same input noise as before, to the printed digits.
+
+1.41 Loop run stopped in the supply ramp
+----------------------------------------
+
+In the CI run of commit 1d07837, loop_fast at ss_cold, mismatch sample 8, stopped at 0.675 us, during the supply ramp, with "timestep too small". The same sample had run in the CI run of commit 63e1379, where the extracted OTA netlist was the same but for the order of its capacitors, which Magic does not hold from run to run. A rerun of the failed deck stopped at the same time point. The slow-range Miller nodes of both OTAs, which in the fast range are reached only by switches that are off, are the cause: 100 GOhm from those two nodes of each OTA to VSSA alone let the run go through. The loop decks now set rshunt to 100 GOhm, as the noise deck does (section 1.40). With it, the failed sample ran to its end in 624 s of CPU and 102410 time points. It gave a bitstream error of 0, 1.4255 mW and a reset residue of 14.455 mV, against 0, 1.4255 mW and 14.459 mV for the same sample without it in the run of commit 63e1379.
