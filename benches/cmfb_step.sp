@@ -97,7 +97,10 @@ xsr    setb rstb q qb vddd vssa sr_latch
 .csparam tstep = {tstep}
 .csparam tmax  = {tmax}
 
-.options method=gear reltol=1e-4 abstol=1e-10 klu
+* rshunt puts 100 GOhm from every node to ground, a DC path for the slow-range
+* Miller nodes of the OTA, which the fast range reaches only through off
+* switches (Design failures, 1.41 and 1.42).
+.options method=gear reltol=1e-4 abstol=1e-10 klu rshunt=1e11
 .save v(clk) v(vcm) v(o1p) v(o1n) v(o2p) v(o2n)
 
 .control

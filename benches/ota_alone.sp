@@ -99,7 +99,10 @@ xrln   outn vcm  vssa rsil w=0.5u l=1650u b=0
 .csparam h1    = {h1}
 .csparam h2    = {h2}
 
-.options method=gear reltol=1e-4 abstol=1e-10 klu
+* rshunt puts 100 GOhm from every node to ground, a DC path for the slow-range
+* Miller nodes of the OTA, which the fast range reaches only through off
+* switches (Design failures, 1.41 and 1.42).
+.options method=gear reltol=1e-4 abstol=1e-10 klu rshunt=1e11
 .save v(clk) v(sump) v(sumn) v(outp) v(outn) v(vcm)
 
 .control

@@ -278,7 +278,10 @@ vrct   rct 0 0.5
 xrct   rct 0 0 rsil w=0.5u l=2970u b=0
 xcct   rct 0 cap_cmim w=20.8u l=20.8u
 
-.options method=gear reltol=1e-4 abstol=1e-10 klu
+* rshunt puts 100 GOhm from every node to ground, a DC path for the slow-range
+* Miller nodes of the OTA, which the fast range reaches only through off
+* switches (Design failures, 1.41 and 1.42).
+.options method=gear reltol=1e-4 abstol=1e-10 klu rshunt=1e11
 .save v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n)
 +     v(o1p) v(o1n) v(o2p) v(o2n) v(xint1.cmfb) v(xint2.cmfb) v(clk)
 .save i(vrct)

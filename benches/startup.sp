@@ -89,7 +89,10 @@ xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm ibias_pin clk range rst_n bs 
 * relative tolerance of 1e-3, Newton ran away inside one such decision at
 * ff_hot in the fast range (5.743 us), time points forced every 100 ps
 * notwithstanding; 1e-4, as in every bench but the loop runs, carries it through.
-.options method=gear reltol=1e-4 abstol=1e-10 klu
+* rshunt puts 100 GOhm from every node to ground, a DC path for the slow-range
+* Miller nodes of the OTA, which the fast range reaches only through off
+* switches (Design failures, 1.41 and 1.42).
+.options method=gear reltol=1e-4 abstol=1e-10 klu rshunt=1e11
 .save v(clk) v(vdda) v(ibias_pin) i(vibias) @n.xdut.xbias.xmb0.nsg13_lv_nmos[ids]
 .save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vbn)
 

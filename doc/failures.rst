@@ -210,4 +210,9 @@ In the CI run of commit 63e1379 the model and agreement benches stopped at ss_co
 1.41 Loop run stopped in the supply ramp
 ----------------------------------------
 
-In the CI run of commit 1d07837, loop_fast at ss_cold, mismatch sample 8, stopped at 0.675 us, during the supply ramp, with "timestep too small". The same sample had run in the CI run of commit 63e1379, where the extracted OTA netlist was the same but for the order of its capacitors, which Magic does not hold from run to run. A rerun of the failed deck stopped at the same time point. The slow-range Miller nodes of both OTAs, which in the fast range are reached only by switches that are off, are the cause: 100 GOhm from those two nodes of each OTA to VSSA alone let the run go through. The loop decks now set rshunt to 100 GOhm, as the noise deck does (section 1.40). With it, the failed sample ran to its end in 624 s of CPU and 102410 time points. It gave a bitstream error of 0, 1.4255 mW and a reset residue of 14.455 mV, against 0, 1.4255 mW and 14.459 mV for the same sample without it in the run of commit 63e1379.
+In the CI run of commit 1d07837, loop_fast at ss_cold, mismatch sample 8, stopped at 0.675 us, during the supply ramp, with "timestep too small". The same sample had run in the CI run of commit 63e1379, where the extracted OTA netlist was the same but for the order of its capacitors, which Magic does not hold from run to run. A rerun of the failed deck stopped at the same time point. The slow-range Miller nodes of both OTAs, which in the fast range are reached only by switches that are off, are the cause: 100 GOhm from those two nodes of each OTA to VSSA, and nothing else, let the failed deck run past that point to 0.9 us, where that trial stopped; a gmin of 1e-11 or rshunt did the same, and more Newton iterations (itl4 100) or a second-order limit on Gear (maxord 2) did not. The loop decks now set rshunt to 100 GOhm, as the noise deck does (section 1.40). With it, the failed sample ran to its end in 624 s of CPU and 102410 time points. It gave a bitstream error of 0, 1.4255 mW and a reset residue of 14.455 mV, against 0, 1.4255 mW and 14.459 mV for the same sample without it in the run of commit 63e1379.
+
+1.42 Start-up run stopped in the supply ramp
+--------------------------------------------
+
+In the CI run of commit 996d32a, the fast-range start-up run at tt stopped at 2.856 us, during the supply ramp, with "timestep too small"; the same run had gone through in earlier CI runs of the same circuit, whose extractions differed in the order of their capacitors. A rerun of the failed deck stopped at the same time point after 86.8 s of CPU. It is the fault of section 1.41: the start-up deck, like every deck that holds the OTA but the noise and loop decks, gave the slow-range Miller nodes no DC path. With rshunt at 100 GOhm the failed deck ran to its end (690.7 s of CPU, 53604 accepted time points in the fast range) and gave 5.040 us ready in the fast range, 5.782 us in the slow range and 0.3526 V on the IBIAS pin, as in earlier runs. Every deck that holds the OTA now sets rshunt to 100 GOhm: the start-up, ota_loop, cmfb_step, ota_alone, comparator and DAC edge decks. ota_loop at tt with it (signoff sim on the extraction of that CI run) gave the same gains and margins to within 0.06 dB and 0.04 deg.

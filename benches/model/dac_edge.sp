@@ -111,7 +111,10 @@ vforce7 force7 0 pulse(0 1 {tforce+2.8n}  100p 100p 100p {tclk})
 .csparam trel  = {trel}
 .csparam vsupd = {vddd}
 
-.options method=gear reltol=1e-4 abstol=1e-10 klu
+* rshunt puts 100 GOhm from every node to ground, a DC path for the slow-range
+* Miller nodes of the OTA, which the fast range reaches only through off
+* switches (Design failures, 1.41 and 1.42).
+.options method=gear reltol=1e-4 abstol=1e-10 klu rshunt=1e11
 .save v(clk) v(bit) v(o1p) v(o1n) v(vcm)
 
 .control
