@@ -93,7 +93,7 @@ layout-png: $(LAYOUTS)
 # One rule a bench, each running its corners in turn, because runs of one bench
 # share a folder. make -j4 crossings runs the benches side by side.
 
-CROSS_CORNERS_ota_loop    := ss_typ_cold ff_typ_hot_low tt_typ_hot_low ss_typ_hot_low ss_bcs_cold ff_wcs_hot
+CROSS_CORNERS_ota_loop    := ss_typ_cold ff_typ_hot_low tt_typ_hot_low ss_typ_hot_low ss_bcs_cold ff_wcs_hot ff_fast_cold
 CROSS_CORNERS_cmfb_step   := ss_typ_cold ff_typ_hot_low
 CROSS_CORNERS_startup     := ss_typ_cold ff_typ_hot_low
 CROSS_CORNERS_dac_switch  := ss_typ_cold ff_typ_hot_low

@@ -176,7 +176,10 @@ def spectrum(grid, wave, frequencies):
 
 
 def pulse_loop_gain(grid, forward, ret, frequencies):
-    """T = -V(return)/V(forward) for a series voltage injection.
+    """-R/F for an injection at a break in the loop: F is the forward side's
+    response (the voltage at, or the current into, the amplifier input) and R
+    the return side's (the voltage at, or the current out of, the summing
+    node).
 
     Both responses must have died out in the last quarter of the window, or the
     window holds no pulse or is too short for the loop."""
@@ -190,6 +193,22 @@ def pulse_loop_gain(grid, forward, ret, frequencies):
     if np.any(np.abs(vf) == 0):
         raise MeasureError("no injected pulse on the forward side")
     return -vr / vf
+
+
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain from a voltage injection (Tv = -Vr/Vf) and a current
+    injection (Ti = -Ir/If) at the same break (Middlebrook):
+
+        T = (Tv Ti - 1) / (Tv + Ti + 2)
+
+    exact for any impedances on either side of the break. Tv alone is
+    T (1 + Zr/Zf) + Zr/Zf, which equals T only where the forward side's
+    impedance Zf is far above the return side's Zr."""
+    tv, ti = np.asarray(voltage_ratio), np.asarray(current_ratio)
+    denominator = tv + ti + 2
+    if np.any(denominator == 0):
+        raise MeasureError("voltage and current injections give no loop gain")
+    return (tv * ti - 1) / denominator
 
 
 def phase_margin(frequencies, gain):
@@ -445,13 +464,42 @@ def bench_loop_checks(folder, window=3e-9):
 MIN_STEP_PAIRS = 15
 PULSE_SIGNS = (1, -1, -1, 1)
 PULSE_SPACING = 2
+# Cycles of the first voltage and the first current pulse of each integrator
 FIRST_PULSE = {"1": 0, "2": 8}
-PULSE_CYCLES = 16
+FIRST_CURRENT = {"1": 16, "2": 24}
+PULSE_CYCLES = 32
 HOLDS = 5
 
 # The CMFB swaps its sampling capacitors every cycle, so the ripple repeats
 # every two cycles and each hold is averaged over its last two.
 HOLD_CYCLES = 2
+
+
+def integrator_loop(waves, stage, first, period):
+    """Unity-gain frequency (Hz) and phase margin (deg) of an integrator's
+    loop, opened at its amplifier input, from the pulse run of ota_loop.
+
+    Four voltage pulses in series with the gate give Tv from the gate and
+    summing-node voltages; four current pulses into the gate give Ti from the
+    injected current iz and the current is that flows on into the summing
+    node, so that the gate takes iz - is and the summing node returns -is.
+    All are differential, p less n."""
+    time = column(waves, "time")
+    lead, length = 0.05 * period, PULSE_SPACING * period
+    frequencies = np.geomspace(0.2 / period, 20 / period, 400)
+
+    def responses(first_cycle, waves_of):
+        starts = [first - lead + (first_cycle + PULSE_SPACING * k) * period for k in range(len(PULSE_SIGNS))]
+        sums = [signed_sum(time, wave, starts, PULSE_SIGNS, length, period / 2000) for wave in waves_of]
+        return sums[0][0], [wave for _, wave in sums]
+
+    grid, (vf, vr) = responses(FIRST_PULSE[stage], (column(waves, f"g{stage}p") - column(waves, f"g{stage}n"),
+                                                    column(waves, f"s{stage}p") - column(waves, f"s{stage}n")))
+    voltage_ratio = pulse_loop_gain(grid, vf, vr, frequencies)
+    injected, onward = column(waves, f"iz{stage}"), column(waves, f"is{stage}")
+    grid, (i_forward, i_return) = responses(FIRST_CURRENT[stage], (injected - onward, -onward))
+    current_ratio = pulse_loop_gain(grid, i_forward, i_return, frequencies)
+    return phase_margin(frequencies, double_injection(voltage_ratio, current_ratio))
 
 
 def bench_ota_loop(folder):
@@ -465,8 +513,6 @@ def bench_ota_loop(folder):
         period = params[f"clock_{mode}"]
         first = params[f"pulse_{mode}"]
         lead = 0.05 * period
-        length = PULSE_SPACING * period
-        frequencies = np.geomspace(0.2 / period, 20 / period, 400)
         waves = read_wrdata(os.path.join(folder, f"pulses_{mode}.dat"))
         time = column(waves, "time")
         for stage in ("1", "2"):
@@ -477,12 +523,7 @@ def bench_ota_loop(folder):
             if abs(cm_error) > 0.010:
                 raise MeasureError(f"integrator {stage} common mode {cm_error * 1e3:.1f} mV from VCM before the pulses ({mode})")
 
-            starts = [first - lead + (FIRST_PULSE[stage] + PULSE_SPACING * k) * period for k in range(len(PULSE_SIGNS))]
-            forward = column(waves, f"g{stage}p") - column(waves, f"g{stage}n")
-            ret = column(waves, f"s{stage}p") - column(waves, f"s{stage}n")
-            grid, vf = signed_sum(time, forward, starts, PULSE_SIGNS, length, period / 2000)
-            _, vr = signed_sum(time, ret, starts, PULSE_SIGNS, length, period / 2000)
-            crossing, margin = phase_margin(frequencies, pulse_loop_gain(grid, vf, vr, frequencies))
+            crossing, margin = integrator_loop(waves, stage, first, period)
             margins[(mode, stage)], crossings[(mode, stage)] = margin, crossing
             print(f"pm_int{stage}_{mode}_deg = {margin:.2f}")
             print(f"ugbw_int{stage}_{mode}_mhz = {crossing / 1e6:.2f}")

@@ -29,15 +29,20 @@ ota_loop: integrator loop gain by pulse injection and OTA gain from a staircase
 * Pulse plan, mode 0
 * ------------------------------------------------------------------------------
 * Both resets open at trel, and the common mode has settled by tset, six
-* cycles later in the slow range. Each integrator gets four pulses with signs
-* + - - +, two cycles apart and at the same clock phase, so that the clocked
-* ripple and a linear drift cancel in their sum. Integrator2 follows once the
-* responses of integrator1 have died out.
+* cycles later in the slow range. Each integrator gets four voltage pulses
+* and later four current pulses, with signs + - - +, two cycles apart and at
+* the same clock phase, so that the clocked ripple and a linear drift cancel
+* in their sum. Each set of four starts once the responses of the one before
+* have died out: voltage into integrator1 at cycle 0, into integrator2 at 8,
+* current into integrator1 at 16 and into integrator2 at 24. 10 uA for 2.5 ns
+* moves the gates about as far apart as the 4 mV voltage pulses do, 5 to
+* 13 mV at ff_hot and at ff, 1.32 V, -40 C.
 .param tp0    = {tset + 0.1*tclk}
 .param tpw    = 2n
 .param tpe    = 0.5n
 .param ainj   = {mode==0 ? 4m : 0}
-.param tpstop = {tp0 + 16*tclk}
+.param ainji  = {mode==0 ? 10u : 0}
+.param tpstop = {tp0 + 32*tclk}
 
 * ------------------------------------------------------------------------------
 * Staircase plan, mode 1
@@ -208,8 +213,12 @@ rrst2  rst2_s rst2 1k
 * ------------------------------------------------------------------------------
 * Integrators, opened at the amplifier inputs
 * ------------------------------------------------------------------------------
-* The injection sits between each summing node and its OTA gate, where the gate
-* is the high impedance side, so T = -V(s)/V(g) holds without a second run.
+* The loop is opened between each summing node and its OTA gate. A voltage
+* source in series there gives Tv = -V(s)/V(g), and a current into the gate
+* side gives Ti from the currents into the gate and on into the summing node;
+* measure.py combines them (Middlebrook's double injection). Near the crossing
+* the summing node's impedance is not small against the gate's, so Tv alone
+* leaves out the gate's load on the summing node and overstates the margin.
 xint1  inp inn o1p o1n s1p s1n g1p g1n bit1 bit1b vrefp vrefn vcm vbn
 +      rng rngb rst1 p1 p1b p2 p2b vdda vssa integrator1
 xint2  o1p o1n o2p o2n s2p s2n g2p g2n bit2 bit2b vrefp vrefn vcm vbn
@@ -255,6 +264,33 @@ vinj2n s2n g2n pwl(0 0
 +  {pr+12*tclk} 0 {pr+12*tclk+tpe} {-ainj} {pr+12*tclk+tpe+tpw} {-ainj} {pr+12*tclk+2*tpe+tpw} 0
 +  {pr+14*tclk} 0 {pr+14*tclk+tpe} {ainj} {pr+14*tclk+tpe+tpw} {ainj} {pr+14*tclk+2*tpe+tpw} 0)
 
+* Current pulses into each gate, through zero-volt sources that read them:
+* integrator1 at cycles 16, 18, 20, 22, integrator2 at 24, 26, 28, 30
+iinj1p 0 jz1p pwl(0 0
++  {pr+16*tclk} 0 {pr+16*tclk+tpe} {ainji} {pr+16*tclk+tpe+tpw} {ainji} {pr+16*tclk+2*tpe+tpw} 0
++  {pr+18*tclk} 0 {pr+18*tclk+tpe} {-ainji} {pr+18*tclk+tpe+tpw} {-ainji} {pr+18*tclk+2*tpe+tpw} 0
++  {pr+20*tclk} 0 {pr+20*tclk+tpe} {-ainji} {pr+20*tclk+tpe+tpw} {-ainji} {pr+20*tclk+2*tpe+tpw} 0
++  {pr+22*tclk} 0 {pr+22*tclk+tpe} {ainji} {pr+22*tclk+tpe+tpw} {ainji} {pr+22*tclk+2*tpe+tpw} 0)
+vsz1p  jz1p g1p 0
+iinj1n jz1n 0 pwl(0 0
++  {pr+16*tclk} 0 {pr+16*tclk+tpe} {ainji} {pr+16*tclk+tpe+tpw} {ainji} {pr+16*tclk+2*tpe+tpw} 0
++  {pr+18*tclk} 0 {pr+18*tclk+tpe} {-ainji} {pr+18*tclk+tpe+tpw} {-ainji} {pr+18*tclk+2*tpe+tpw} 0
++  {pr+20*tclk} 0 {pr+20*tclk+tpe} {-ainji} {pr+20*tclk+tpe+tpw} {-ainji} {pr+20*tclk+2*tpe+tpw} 0
++  {pr+22*tclk} 0 {pr+22*tclk+tpe} {ainji} {pr+22*tclk+tpe+tpw} {ainji} {pr+22*tclk+2*tpe+tpw} 0)
+vsz1n  g1n jz1n 0
+iinj2p 0 jz2p pwl(0 0
++  {pr+24*tclk} 0 {pr+24*tclk+tpe} {ainji} {pr+24*tclk+tpe+tpw} {ainji} {pr+24*tclk+2*tpe+tpw} 0
++  {pr+26*tclk} 0 {pr+26*tclk+tpe} {-ainji} {pr+26*tclk+tpe+tpw} {-ainji} {pr+26*tclk+2*tpe+tpw} 0
++  {pr+28*tclk} 0 {pr+28*tclk+tpe} {-ainji} {pr+28*tclk+tpe+tpw} {-ainji} {pr+28*tclk+2*tpe+tpw} 0
++  {pr+30*tclk} 0 {pr+30*tclk+tpe} {ainji} {pr+30*tclk+tpe+tpw} {ainji} {pr+30*tclk+2*tpe+tpw} 0)
+vsz2p  jz2p g2p 0
+iinj2n jz2n 0 pwl(0 0
++  {pr+24*tclk} 0 {pr+24*tclk+tpe} {ainji} {pr+24*tclk+tpe+tpw} {ainji} {pr+24*tclk+2*tpe+tpw} 0
++  {pr+26*tclk} 0 {pr+26*tclk+tpe} {-ainji} {pr+26*tclk+tpe+tpw} {-ainji} {pr+26*tclk+2*tpe+tpw} 0
++  {pr+28*tclk} 0 {pr+28*tclk+tpe} {-ainji} {pr+28*tclk+tpe+tpw} {-ainji} {pr+28*tclk+2*tpe+tpw} 0
++  {pr+30*tclk} 0 {pr+30*tclk+tpe} {ainji} {pr+30*tclk+tpe+tpw} {ainji} {pr+30*tclk+2*tpe+tpw} 0)
+vsz2n  g2n jz2n 0
+
 .csparam tstop = {tstop}
 .csparam tclk  = {tclk}
 .csparam tmax  = {tmax}
@@ -284,6 +320,7 @@ xcct   rct 0 cap_cmim w=20.8u l=20.8u
 .options method=gear reltol=1e-4 abstol=1e-10 klu rshunt=1e11
 .save v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n)
 +     v(o1p) v(o1n) v(o2p) v(o2n) v(xint1.cmfb) v(xint2.cmfb) v(clk)
++     i(vinj1p) i(vinj1n) i(vinj2p) i(vinj2n) i(vsz1p) i(vsz1n) i(vsz2p) i(vsz2n)
 .save i(vrct)
 
 .control
@@ -307,7 +344,13 @@ reset
 tran 0.1n $&tstop 0 $&tmax
 let cmfb1 = v(xint1.cmfb)
 let cmfb2 = v(xint2.cmfb)
-wrdata pulses_fast.dat v(clk) v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n) cmfb1 cmfb2
+* differential currents, p less n: injected into each gate, and on from the
+* gate side into the summing node
+let iz1 = i(vsz1p) + i(vsz1n)
+let is1 = i(vinj1p) + i(vinj1n)
+let iz2 = i(vsz2p) + i(vsz2n)
+let is2 = i(vinj2p) + i(vinj2n)
+wrdata pulses_fast.dat v(clk) v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n) cmfb1 cmfb2 iz1 is1 iz2 is2
 echo "clock_fast $&tclk" >> params.txt
 echo "pulse_fast $&tp0" >> params.txt
 rusage time trantime totiter traniter tranpoints accept rejected
@@ -337,7 +380,11 @@ reset
 tran 0.4n $&tstop 0 $&tmax
 let cmfb1 = v(xint1.cmfb)
 let cmfb2 = v(xint2.cmfb)
-wrdata pulses_slow.dat v(clk) v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n) cmfb1 cmfb2
+let iz1 = i(vsz1p) + i(vsz1n)
+let is1 = i(vinj1p) + i(vinj1n)
+let iz2 = i(vsz2p) + i(vsz2n)
+let is2 = i(vinj2p) + i(vinj2n)
+wrdata pulses_slow.dat v(clk) v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n) cmfb1 cmfb2 iz1 is1 iz2 is2
 echo "clock_slow $&tclk" >> params.txt
 echo "pulse_slow $&tp0" >> params.txt
 rusage time trantime totiter traniter tranpoints accept rejected

@@ -365,7 +365,11 @@ def amplifier_gain(folder):
 OTA_LOOP_CONTROL = CONTROL_HEAD + """tran 0.1n $&tstop 0 $&tmax
 let cmfb1 = v(xint1.cmfb)
 let cmfb2 = v(xint2.cmfb)
-wrdata pulses_fast.dat v(clk) v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n) cmfb1 cmfb2
+let iz1 = i(vsz1p) + i(vsz1n)
+let is1 = i(vinj1p) + i(vinj1n)
+let iz2 = i(vsz2p) + i(vsz2n)
+let is2 = i(vinj2p) + i(vinj2n)
+wrdata pulses_fast.dat v(clk) v(g1p) v(g1n) v(s1p) v(s1n) v(g2p) v(g2n) v(s2p) v(s2n) v(o1p) v(o1n) v(o2p) v(o2n) cmfb1 cmfb2 iz1 is1 iz2 is2
 echo "clock_fast $&tclk" >> params.txt
 echo "pulse_fast $&tp0" >> params.txt
 rusage time trantime totiter traniter tranpoints accept rejected
@@ -380,23 +384,13 @@ def loop_bandwidth(folder):
     waves = measure.read_wrdata(os.path.join(folder, "pulses_fast.dat"))
     period, first = params["clock_fast"], params["pulse_fast"]
     time = measure.column(waves, "time")
-    frequencies = np.geomspace(0.2 / period, 20 / period, 400)
     results = {}
     for stage in ("1", "2"):
         common = 0.5 * (measure.column(waves, f"o{stage}p") + measure.column(waves, f"o{stage}n"))
         cm_error = measure.window_mean(time, common, first - period, first) - params["vcm"]
         if abs(cm_error) > 0.010:
             raise BlockError(f"integrator {stage} common mode {cm_error * 1e3:.1f} mV from VCM before the pulses")
-        lead = 0.05 * period
-        starts = [first - lead + (measure.FIRST_PULSE[stage] + measure.PULSE_SPACING * k) * period
-                  for k in range(len(measure.PULSE_SIGNS))]
-        forward = measure.column(waves, f"g{stage}p") - measure.column(waves, f"g{stage}n")
-        ret = measure.column(waves, f"s{stage}p") - measure.column(waves, f"s{stage}n")
-        length = measure.PULSE_SPACING * period
-        grid, vf = measure.signed_sum(time, forward, starts, measure.PULSE_SIGNS, length, period / 2000)
-        _, vr = measure.signed_sum(time, ret, starts, measure.PULSE_SIGNS, length, period / 2000)
-        crossing, margin = measure.phase_margin(frequencies, measure.pulse_loop_gain(grid, vf, vr, frequencies))
-        results[stage] = (crossing, margin)
+        results[stage] = measure.integrator_loop(waves, stage, first, period)
     return results, statistics(output)
 
 

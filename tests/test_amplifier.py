@@ -35,27 +35,49 @@ def trapezoid(time, start, amplitude, edge=0.5e-9, width=2e-9):
                                  [0, 1, 1, 0], left=0, right=0)
 
 
-def pulse_run(period, unity, second, first=None, signs=(1, -1, -1, 1), ripple=1e-3, drift=2e3, sign=1):
-    """Forward and return voltages of a series injection into the loop
-    sign*T, with four pulses two periods apart, a clocked ripple shared by
-    both nodes and a linear drift."""
+def gate_ratio(frequency, size=0.17, corner=40e6):
+    """Zr/Zf, the return side's impedance over the forward side's at a break:
+    a gate capacitance against a summing node that is resistive up to corner
+    and capacitive above it, 0.12 at 45 degrees at the corner."""
+    x = 1j * np.asarray(frequency, dtype=float) / corner
+    return size * x / (1 + x)
+
+
+def seen_loop(frequency, unity, second, sign=1, ratio=None, kind="voltage"):
+    """What an injection at the break reads of the loop sign*T: T itself
+    where the break is ideal, else Tv = T(1 + a) + a for a voltage and
+    Ti = T(1 + 1/a) + 1/a for a current, with a = Zr/Zf."""
+    loop = sign * two_pole(frequency, unity, second)
+    if ratio is None:
+        return loop
+    a = ratio(frequency)
+    return loop * (1 + a) + a if kind == "voltage" else loop * (1 + 1 / a) + 1 / a
+
+
+def pulse_run(period, unity, second, first=None, signs=(1, -1, -1, 1), ripple=1e-3, drift=2e3, sign=1,
+              ratio=None, kind="voltage", amplitude=4e-3):
+    """Forward and return responses of an injection into the loop sign*T,
+    with four pulses two periods apart, a clocked ripple shared by both and
+    a linear drift. For a voltage they are the voltages on either side of
+    the break, for a current the current into the forward side and the
+    current out of the return side. Returns the injection too."""
     step = period / 400
     count = 2 ** int(math.ceil(math.log2(48 * period / step)))
     time = np.arange(count) * step
     first = 4 * period if first is None else first
     injection = np.zeros_like(time)
     for k, pulse_sign in enumerate(signs):
-        injection += trapezoid(time, first + measure.PULSE_SPACING * k * period, pulse_sign * 4e-3)
+        injection += trapezoid(time, first + measure.PULSE_SPACING * k * period, pulse_sign * amplitude)
     frequency = np.fft.rfftfreq(count, step)
     loop = np.empty(frequency.size, dtype=complex)
     loop[0] = 1e12
-    loop[1:] = sign * two_pole(frequency[1:], unity, second)
+    loop[1:] = seen_loop(frequency[1:], unity, second, sign, ratio, kind)
     spectrum = np.fft.rfft(injection)
     forward = np.fft.irfft(spectrum / (1 + loop), count)
     ret = np.fft.irfft(-loop * spectrum / (1 + loop), count)
     phase = 2 * np.pi * time / period
-    common = ripple * (np.sin(phase) + 0.4 * np.sin(3 * phase + 0.7)) + drift * 1e-3 * time
-    return time, forward + common, ret + 0.6 * common, first
+    common = (amplitude / 4e-3) * (ripple * (np.sin(phase) + 0.4 * np.sin(3 * phase + 0.7)) + drift * 1e-3 * time)
+    return time, forward + common, ret + 0.6 * common, first, injection
 
 
 def measured_margin(period, time, forward, ret, first, signs=(1, -1, -1, 1)):
@@ -102,7 +124,7 @@ def test_phase_margin_needs_a_crossing():
 def test_pulse_loop_gain_known_answer(unity, second):
     # a margin of 60 or 76 degrees, read through the clocked ripple and a drift
     # that are each far larger than the response near the crossing
-    time, forward, ret, first = pulse_run(FAST, unity, second)
+    time, forward, ret, first, _ = pulse_run(FAST, unity, second)
     crossing, margin = measured_margin(FAST, time, forward, ret, first)
     x, expected = two_pole_answer(unity, second)
     assert crossing == pytest.approx(x, rel=0.02)
@@ -110,7 +132,7 @@ def test_pulse_loop_gain_known_answer(unity, second):
 
 
 def test_pulse_loop_gain_slow_range_scales():
-    time, forward, ret, first = pulse_run(SLOW, 10e6, 20e6)
+    time, forward, ret, first, _ = pulse_run(SLOW, 10e6, 20e6)
     crossing, margin = measured_margin(SLOW, time, forward, ret, first)
     x, expected = two_pole_answer(10e6, 20e6)
     assert crossing == pytest.approx(x, rel=0.02)
@@ -118,22 +140,80 @@ def test_pulse_loop_gain_slow_range_scales():
 
 
 def test_pulse_loop_gain_catches_swaps():
-    time, forward, ret, first = pulse_run(FAST, 40e6, 80e6)
+    time, forward, ret, first, _ = pulse_run(FAST, 40e6, 80e6)
     # forward and return swapped: the inverse loop never crosses unity downwards
     with pytest.raises(MeasureError):
         measured_margin(FAST, time, ret, forward, first)
 
 
 def test_pulse_windows_must_hold_the_decay():
-    time, forward, ret, first = pulse_run(FAST, 40e6, 80e6)
+    time, forward, ret, first, _ = pulse_run(FAST, 40e6, 80e6)
     # windows half a period late open after the pulses have started, so the
     # previous window's pulse has not died out at their end
     with pytest.raises(MeasureError):
         measured_margin(FAST, time, forward, ret, first + 2.5 * FAST)
     # a loop too slow to settle within two periods
-    time, forward, ret, first = pulse_run(FAST, 2e6, 2.2e6)
+    time, forward, ret, first, _ = pulse_run(FAST, 2e6, 2.2e6)
     with pytest.raises(MeasureError):
         measured_margin(FAST, time, forward, ret, first)
+
+
+def test_double_injection_exact():
+    frequencies = np.geomspace(1e6, 1e9, 50)
+    loop = two_pole(frequencies, 50e6, 90e6)
+    a = gate_ratio(frequencies)
+    tv = seen_loop(frequencies, 50e6, 90e6, ratio=gate_ratio)
+    ti = seen_loop(frequencies, 50e6, 90e6, ratio=gate_ratio, kind="current")
+    assert np.allclose(measure.double_injection(tv, ti), loop, rtol=1e-12)
+    # the voltage alone reads the loop with the summing node's share added
+    assert np.allclose(tv, loop * (1 + a) + a, rtol=1e-12)
+
+
+def double_injection_margin(period, unity, second, ratio=gate_ratio):
+    """Crossing and margin through integrator_loop, from voltage pulses at
+    cycle 0 and current pulses at cycle 16 of a synthetic pulse run."""
+    first = 4 * period
+    time, vf, vr, _, _ = pulse_run(period, unity, second, first=first, ratio=ratio)
+    _, i_forward, i_return, _, injected = pulse_run(period, unity, second, first=first + 16 * period,
+                                                    ratio=ratio, kind="current", amplitude=10e-6)
+    waves = {"time": time, "g1p": 0.55 + vf / 2, "g1n": 0.55 - vf / 2, "s1p": 0.55 + vr / 2, "s1n": 0.55 - vr / 2,
+             "iz1": injected, "is1": -i_return}
+    return measure.integrator_loop(waves, "1", first, period)
+
+
+@pytest.mark.parametrize("unity, second", [(40e6, 80e6), (60e6, 90e6)])
+def test_double_injection_known_answer(unity, second):
+    x, expected = two_pole_answer(unity, second)
+    crossing, margin = double_injection_margin(FAST, unity, second)
+    assert crossing == pytest.approx(x, rel=0.02)
+    assert margin == pytest.approx(expected, abs=1.0)
+    # the voltage pulses alone, read as if the gate were the only high
+    # impedance, overstate this margin by several degrees
+    time, forward, ret, first, _ = pulse_run(FAST, unity, second, ratio=gate_ratio)
+    _, voltage_only = measured_margin(FAST, time, forward, ret, first)
+    assert voltage_only - expected > 3.0
+
+
+def test_double_injection_slow_range_scales():
+    x, expected = two_pole_answer(8e6, 16e6)
+    crossing, margin = double_injection_margin(SLOW, 8e6, 16e6, ratio=lambda f: gate_ratio(f, corner=8e6))
+    assert crossing == pytest.approx(x, rel=0.02)
+    assert margin == pytest.approx(expected, abs=1.0)
+
+
+def test_double_injection_catches_a_swapped_current():
+    first = 4 * FAST
+    time, vf, vr, _, _ = pulse_run(FAST, 40e6, 80e6, first=first, ratio=gate_ratio)
+    _, i_forward, i_return, _, injected = pulse_run(FAST, 40e6, 80e6, first=first + 16 * FAST, ratio=gate_ratio,
+                                                    kind="current", amplitude=10e-6)
+    # the current into the gate read as the current on into the summing node
+    waves = {"time": time, "g1p": vf, "g1n": 0 * vf, "s1p": vr, "s1n": 0 * vr, "iz1": injected, "is1": i_forward}
+    x, expected = two_pole_answer(40e6, 80e6)
+    try:
+        _, margin = measure.integrator_loop(waves, "1", first, FAST)
+    except MeasureError:
+        return
+    assert abs(margin - expected) > 5.0
 
 
 def test_signed_sum_rejects_bad_plans():
@@ -294,8 +374,15 @@ def write_ota_case(folder, loops, gains, peak=0.05):
         first = 30 * period
         columns = {}
         for stage, offset in (("1", 0), ("2", 8)):
-            time, forward, ret, _ = pulse_run(period, *loops[(mode, stage)], first=first + offset * period)
+            ratio = (lambda f, p=period: gate_ratio(f, corner=0.5 / p))
+            time, forward, ret, _, _ = pulse_run(period, *loops[(mode, stage)], first=first + offset * period,
+                                                 ratio=ratio)
+            _, i_forward, i_return, _, injected = pulse_run(period, *loops[(mode, stage)], ratio=ratio,
+                                                            first=first + (offset + 16) * period, kind="current",
+                                                            amplitude=10e-6)
             columns.setdefault("time", time)
+            columns[f"iz{stage}"] = injected
+            columns[f"is{stage}"] = -i_return
             columns[f"v(g{stage}p)"] = 0.55 + forward / 2
             columns[f"v(g{stage}n)"] = 0.55 - forward / 2
             columns[f"v(s{stage}p)"] = 0.55 + ret / 2
