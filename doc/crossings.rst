@@ -14,7 +14,7 @@ ss_typ_cold      ss       1.08 V   -40 C    typical   slow transistors, low supp
 ff_typ_hot_low   ff       1.08 V   125 C    typical   fast transistors, low supply, hot
 ss_bcs_cold      ss       1.08 V   -40 C    bcs       passives against transistors, rho 0.61
 ff_wcs_hot       ff       1.08 V   125 C    wcs       passives against transistors, rho 1.63
-ff_fast_cold     ff       1.32 V   -40 C    typical   retiming latch hold
+ff_fast_cold     ff       1.32 V   -40 C    typical   retiming latch hold, integrator loop margin
 ===============  =======  =======  =======  ========  ============================================
 
 2 Results
@@ -173,3 +173,25 @@ loop_fast      ff_wcs_hot       avg_error 0.0078, power 1.406 mW, common mode 3.
 =============  ===============  ==========================================================  =======
 
 The loop_fast miss at ss_bcs_cold is the swing of section 4 (crossing_swing in the pending list). dac_switch and retime_hold contain no part of the OTA and were not rerun.
+
+6 Loop margins by double injection
+==================================
+
+ota_loop now opens each integrator at its OTA gate with a voltage pulse in series and a current pulse into the gate, and combines the two (Middlebrook's double injection; Design failures, 1.43), and ff at 1.32 V and -40 C (ff_fast_cold) is among its crossing corners. Each case below was run with ``signoff sim crossings/crossings.toml ota_loop --corner CORNER --samples 0`` on the sources of commit 327f1bd, one after another in one copy, with the extraction of the same layout sources (OTA, CMFB and DAC switch extracted, the other blocks from their schematics). The margins of section 5 were read from the voltage alone; the figure in brackets is the voltage alone again in the same run.
+
+===============  =====================  ============  =====================  ============
+Corner           PM fast (deg)          Crossing      PM slow (deg)          Crossing
+                                        (MHz)                                (MHz)
+===============  =====================  ============  =====================  ============
+tt               71.44 (78.49)          45.9          83.17 (84.00)          5.62
+ss_cold          74.62 (86.01)          69.0          81.34 (83.33)          12.62
+ff_hot           64.54 (70.81)          36.6          77.02 (77.87)          5.00
+tt_typ_hot_low   71.93 (77.76)          33.2          81.94 (82.75)          4.46
+ss_typ_hot_low   73.46 (79.15)          31.7          83.21 (83.99)          4.28
+ff_typ_hot_low   70.77 (76.77)          35.1          81.15 (81.98)          4.68
+ff_wcs_hot       75.11 (81.12)          34.5          83.69 (84.49)          4.42
+ss_typ_cold      75.75 (84.49)          61.8          78.94 (81.02)          13.25
+ff_fast_cold     64.52 (73.97)          66.3          83.45 (84.37)          7.21
+===============  =====================  ============  =====================  ============
+
+Each margin is the lower of the two integrators', and the crossing is that integrator's. Every margin is 64.5 deg or more, against 60. The lowest are integrator1's in the fast range at ff_hot and at ff_fast_cold, where the voltage alone read 70.81 and 73.97 deg. At ss_typ_cold the run was stopped in its slow-range staircase, after both pulse runs, so its gain rows were not read there. ss_bcs_cold was not run with the double injection; section 5 gives 79.74 deg fast and 78.88 deg slow there from the voltage alone, which overstated by 0.8 to 11.4 deg at the corners above. The runs at the 125 C corners read the gain rows as section 5 does: integrator1's gain across its held levels in the fast range is 58.37 to 58.83 dB there (crossing_ota_gain_swing_hot_low), and every other row is met.

@@ -55,7 +55,7 @@ References                 VREFP 0.80 V, VREFN 0.30 V, VCM 0.55 V, each from a l
 4 Performance
 =============
 
-The figures come from the continuous integration run of commit 89f0d7d. In every simulation the OTA, the CMFB and the DAC switch are their extracted layouts (capacitance only) and every other block is its schematic. tt is typical at 1.2 V and 27 C; ss_cold is ss at 1.08 V and -40 C with wcs passives; ff_hot is ff at 1.32 V and 125 C with bcs passives. The CI corners pair the passives so that RC/Ts stays within 1% of nominal; section 6 covers the spread.
+The figures come from the continuous integration run of commit 327f1bd. In every simulation the OTA, the CMFB and the DAC switch are their extracted layouts (capacitance only) and every other block is its schematic. tt is typical at 1.2 V and 27 C; ss_cold is ss at 1.08 V and -40 C with wcs passives; ff_hot is ff at 1.32 V and 125 C with bcs passives. The CI corners pair the passives so that RC/Ts stays within 1% of nominal; section 6 covers the spread.
 
 4.1 Rows of the specification
 -----------------------------
@@ -65,22 +65,22 @@ The table lists every row of the specification with its lowest or highest figure
 ===================================  ============  ==========================  ===========  =============
 Row                                  Limit         tt / ss_cold / ff_hot       Source       Status
 ===================================  ============  ==========================  ===========  =============
-SNDR at -6 dBFS, ideal clock         >= 76 dB      78.32 / 79.24 / 77.18 dB    model        met
-SNDR, jitter 0.001 Ts                >= 63 dB      67.56 / 67.79 / 67.80 dB    model        met
-SNDR, ideal clock (stretch)          >= 80 dB      78.32 / 79.24 / 77.18 dB    model        not met
-SNDR, jitter 0.001 Ts (stretch)      >= 66 dB      67.56 / 67.79 / 67.80 dB    model        met
+SNDR at -6 dBFS, ideal clock         >= 76 dB      78.67 / 79.41 / 77.26 dB    model        met
+SNDR, jitter 0.001 Ts                >= 63 dB      67.76 / 67.76 / 67.49 dB    model        met
+SNDR, ideal clock (stretch)          >= 80 dB      78.67 / 79.41 / 77.26 dB    model        not met
+SNDR, jitter 0.001 Ts (stretch)      >= 66 dB      67.76 / 67.76 / 67.49 dB    model        met
 Model against reference, 0.001 Ts    <= 1.5 dB     0.029 dB                    model        met
 Model against reference, 0.003 Ts    <= 1.5 dB     0.135 dB                    model        met
 Model against transistors, average   <= 0.015      0.000 / 0.000 / 0.000       model, loop  met
-OTA DC gain                          >= 60 dB      67.41 / 68.24 / 64.57 dB    extracted    met
-Phase margin, 12.8 MHz               >= 60 deg     73.47 / 75.35 / 66.86 deg   extracted    met
-Phase margin, 3.2 MHz                >= 60 deg     79.66 / 85.28 / 73.86 deg   extracted    met
+OTA DC gain                          >= 60 dB      68.02 / 68.75 / 64.44 dB    extracted    met
+Phase margin, 12.8 MHz               >= 60 deg     71.44 / 74.62 / 64.54 deg   extracted    met
+Phase margin, 3.2 MHz                >= 60 deg     83.17 / 81.34 / 77.02 deg   extracted    met
 CMFB settling, 100 mV step           <= 20 cycles  2 / 4 / 2                   extracted    met
-Start-up                             <= 10 us      5.78 / 5.78 / 5.78 us       extracted    met
+Start-up                             <= 10 us      5.78 / 6.09 / 5.78 us       extracted    met
 Bitstream error, 12.8 MHz            <= 0.02       0.000 / 0.000 / 0.000       extracted    met
 Bitstream error, mismatch, ss_cold   <= 0.03       0.0078 (worst of 8)         extracted    met
 Bitstream error, 3.2 MHz             <= 0.02       0.000 / 0.000 / 0.000       extracted    met
-Power, 12.8 MHz                      <= 2 mW       1.465 mW at tt              extracted    met
+Power, 12.8 MHz                      <= 2 mW       1.480 mW at tt              extracted    met
 Power, 3.2 MHz                       <= 0.6 mW     0.432 mW at tt              extracted    met
 Logic bench failures                 0             0                           RTL          met
 Outputs unknown after reset          0             0                           RTL          met
@@ -89,7 +89,7 @@ Hold slack, slow and fast            >= 0 ns       0.128 ns                    r
 Routing and antenna violations       0             0                           routed       met
 ===================================  ============  ==========================  ===========  =============
 
-The bitstream rows are the 256-cycle average of BS for a 0.5 FS DC input against 0.5, from bs_valid. The model rows use a tone at 10 kHz (near fB/5, so that the second and third harmonics fall in band), eight records of 65536 samples and the .noise spectrum of integrator1 (Rin, Rd1 and OTA1), which is an estimate because ngspice has no periodic noise analysis. The logic rows come from Icarus (13704 compared outputs in the self-checking bench, 24 reads in the reset test), the timing rows from the kit's stock OpenROAD flow at the slow and fast corners with a 5% derate.
+The phase margins are read at the unity crossing of each integrator's loop gain, opened at its OTA gate, where ota_loop injects a voltage in series and a current into the gate and combines the two (Middlebrook's double injection). The bitstream rows are the 256-cycle average of BS for a 0.5 FS DC input against 0.5, from bs_valid. The model rows use a tone at 10 kHz (near fB/5, so that the second and third harmonics fall in band), eight records of 65536 samples and the .noise spectrum of integrator1 (Rin, Rd1 and OTA1), which is an estimate because ngspice has no periodic noise analysis. The logic rows come from Icarus (13704 compared outputs in the self-checking bench, 24 reads in the reset test), the timing rows from the kit's stock OpenROAD flow at the slow and fast corners with a 5% derate.
 
 4.2 Rows of the project
 -----------------------
@@ -99,16 +99,16 @@ The table lists the rows that the design adds to the specification.
 ===================================  ============  ==========================  ===========
 Row                                  Limit         tt / ss_cold / ff_hot       Status
 ===================================  ============  ==========================  ===========
-OTA gain across +-0.31 V a side      >= 60 dB      61.39 / 66.31 / 61.27 dB    met
+OTA gain across +-0.31 V a side      >= 60 dB      63.12 / 67.23 / 61.91 dB    met
 DAC switch on-resistance             <= 100 ohm    41.5 / 53.4 / 32.2 ohm      met
 DAC edges > 3 ns after CLK fall      0             0 at every corner, both     met
                                                    ranges, every sample
-Integrator residue after reset       <= 20 mV      0.82 / 14.62 / 0.37 mV      met
-                                                   fast, 0.73 / 12.70 / 0.21
+Integrator residue after reset       <= 20 mV      0.83 / 14.63 / 0.37 mV      met
+                                                   fast, 0.74 / 13.33 / 0.20
                                                    mV slow
-Integrator swing a side              <= 0.31 V     0.148 / 0.176 / 0.155 V     met
-                                                   fast, 0.189 / 0.187 /
-                                                   0.186 V slow
+Integrator swing a side              <= 0.31 V     0.147 / 0.170 / 0.146 V     met
+                                                   fast, 0.173 / 0.179 /
+                                                   0.180 V slow
 ===================================  ============  ==========================  ===========
 
 5 Clock jitter
@@ -188,7 +188,7 @@ Over the eight samples the mean is 0.75 mV and the standard deviation 6.6 mV. Th
 9.1 IBIAS pin
 -------------
 
-IBIAS sinks 10 uA into a cascode mirror whose reference device is a plain diode on the pin. The table gives the pin voltage and the headroom left to the current source feeding it from VDDA (startup bench, a PMOS mirror with 0.1 pF on the pin, CI run of commit 89f0d7d).
+IBIAS sinks 10 uA into a cascode mirror whose reference device is a plain diode on the pin. The table gives the pin voltage and the headroom left to the current source feeding it from VDDA (startup bench, a PMOS mirror with 0.1 pF on the pin, CI run of commit 327f1bd).
 
 =======  ==========  ============  ==========
 Corner   Pin, fast   Headroom      Pin, slow
@@ -203,17 +203,17 @@ The source must stay in compliance down to 0.6 V below VDDA.
 9.2 Supplies and references
 ---------------------------
 
-VDDA and VDDD must come from the same rail or track within 0.1 V: VDDD-driven gates sit on VDDA switches, and a difference of 0.24 V leaves them half on. VREFP, VREFN, VCM and the input must not be driven before VDDA is up, because a reference at 0.8 V on an unpowered VDDA forward-biases the wells of the DAC switches. Hold RST_N low until the supplies and IBIAS have settled; the bias and common mode settle within 5.8 us of a 5 us supply ramp. Each DAC edge pulls VREFP down by about 31 mV through a 10 ohm source, a signal-dependent error, so VREFP and VREFN want decoupling close to the block.
+VDDA and VDDD must come from the same rail or track within 0.1 V: VDDD-driven gates sit on VDDA switches, and a difference of 0.24 V leaves them half on. VREFP, VREFN, VCM and the input must not be driven before VDDA is up, because a reference at 0.8 V on an unpowered VDDA forward-biases the wells of the DAC switches. Hold RST_N low until the supplies and IBIAS have settled; the bias and common mode settle within 6.1 us of a 5 us supply ramp (5.8 us at tt). Each DAC edge pulls VREFP down by about 31 mV through a 10 ohm source, a signal-dependent error, so VREFP and VREFN want decoupling close to the block.
 
 9.3 Power
 ---------
 
-The table gives the supply power at tt, 1.2 V, 0.5 FS DC input (CI run of commit 89f0d7d).
+The table gives the supply power at tt, 1.2 V, 0.5 FS DC input (CI run of commit 327f1bd).
 
 =======  ========  ==========
 Range    Power     Limit
 =======  ========  ==========
-12.8 MHz 1.465 mW  2 mW
+12.8 MHz 1.480 mW  2 mW
 3.2 MHz  0.432 mW  0.6 mW
 =======  ========  ==========
 

@@ -19,18 +19,18 @@ No.    Failing case                                   Severity  Fix, and the tes
                                                                 in the pending list with those figures
 2      integrators overload at rho 0.61               high      a1 0.2 and stage 2 scaled by 6 in the banks; the      done
                                                                 OTA gain row reads held outputs out to +-0.36 V a
-                                                                side (61.27 dB lowest, CI run); loop_fast at ss,
+                                                                side (61.91 dB lowest, CI run); loop_fast at ss,
                                                                 1.08 V, -40 C with bcs passives prints both
                                                                 swings (Crossing corners), 0.347 V on integrator2;
                                                                 the model clips every state at 0.31 V a side, and
                                                                 at rho 0.61 integrator2 would reach 0.54 V a side
                                                                 unclipped (Model sweeps); the swing row at that
                                                                 crossing stands unmet in the pending list
-3      excess delay leaves out OTA and rsil           high      ota_loop prints the unity-gain bandwidth (30.3 to     done
-                                                                51.5 MHz, CI run); the model bench measures each
+3      excess delay leaves out OTA and rsil           high      ota_loop prints the unity-gain bandwidth (31.8 to     done
+                                                                52.7 MHz, CI run); the model bench measures each
                                                                 integrator's bandwidth and the DAC edge that
                                                                 integrator1's output shows, and prints the alpha
-                                                                it used (0.5615, 0.5662 and 0.5632 at tt, ss_cold
+                                                                it used (0.5615, 0.5662 and 0.5638 at tt, ss_cold
                                                                 and ff_hot); the model at rho 0.61 with the
                                                                 ss_cold figures gives 69.3 dB (section 7)
 4      SC CMFB has no DC operating point              high      ota_loop injects in transient after the common        done
@@ -98,7 +98,7 @@ R2.1   series input switch distorts the input         high      the always-on in
                                                                 shift it would have matched is under 0.00125
 R2.2   phase margin shown on one integrator only      high      ota_loop opens both integrators, integrator2 with     done
                                                                 DAC2 and C0, in both ranges, and the rows take the
-                                                                lowest figure: 66.9 deg fast and 73.9 deg slow at
+                                                                lowest figure: 64.5 deg fast and 77.0 deg slow at
                                                                 worst, at ff_hot (CI run)
 L1     vrefp dips 31 mV on each DAC edge              low       not changed on chip; the datasheet (section 9.2)      open
                                                                 asks for decoupling of VREFP and VREFN close to
@@ -112,6 +112,10 @@ L4     supply sequencing and tie                      low       the datasheet, s
 L5     OTA gain 49 to 51 dB at 1.08 V, 125 C          medium    stage two at half its density, shorter cascode-gate   done
                                                                 diode; crossing row ota_gain_fast at tt, ss and ff
                                                                 there (Crossing corners, section 5)
+L6     margin read from a voltage injection alone     medium    ota_loop injects a voltage and a current at each      done
+                                                                gate and combines them (double injection), and
+                                                                runs at ff, 1.32 V, -40 C too (Crossing corners,
+                                                                section 6)
 =====  =============================================  ========  ====================================================  ======
 
 2 Pre-roll of the loop window
@@ -185,17 +189,17 @@ CI took 2879 s of wall time in the run of commit 8568a38, inside the 60 minutes 
 4 Amplifier gain across the swing
 =================================
 
-The gain rows read held output levels of each integrator in both ranges, out to +-0.36 V a side, past the +-0.31 V of architecture section 7. The CI run gives these lowest figures (OTA and CMFB extracted):
+The gain rows read held output levels of each integrator in both ranges, out to +-0.36 V a side, past the +-0.31 V of architecture section 7. The CI run of commit 327f1bd gives these lowest figures (OTA and CMFB extracted):
 
 =======  ================  ===================  ==================
 Corner   ota_gain (dB)     ota_gain_swing (dB)  ugbw (MHz)
 =======  ================  ===================  ==================
-tt       67.41             61.39                37.91
-ss_cold  68.24             66.31                51.51
-ff_hot   64.57             61.27                30.31
+tt       68.02             63.12                39.40
+ss_cold  68.75             67.23                52.68
+ff_hot   64.44             61.91                31.82
 =======  ================  ===================  ==================
 
-The OTA alone, with integrator1's 20 kOhm load, gives at least 62.49 dB at ff_hot across the same held levels (row ota_alone_gain of the OTA's own sign-off, extracted layout, commit e68ba1d). At 1.08 V and 125 C the amplifier keeps 63.05 dB at mid-scale at tt, ss and ff, and 58.35 to 58.81 dB across the held levels of integrator1 in the fast range (Crossing corners, section 5).
+The OTA alone, with integrator1's 20 kOhm load, gives at least 62.49 dB at ff_hot across the same held levels (row ota_alone_gain of the OTA's own sign-off, extracted layout, CI run of commit 327f1bd). At 1.08 V and 125 C the amplifier keeps 63.05 dB at mid-scale at tt, ss and ff, and 58.35 to 58.81 dB across the held levels of integrator1 in the fast range (Crossing corners, section 5).
 
 5 IBIAS pin compliance
 ======================
@@ -252,14 +256,14 @@ Over the 256 cycles from the end of reset 196 bits are equal and both averages a
 7 Model and agreement runs
 ==========================
 
-The model bench simulates, at each corner, integrator1's noise and the passives (benches/model/noise.sp), the comparator's threshold to 3 mV (benches/model/comparator.sp with a ramp of 8 cycles a side), the DAC edge through integrator1 (benches/model/dac_edge.sp), the DAC switch (benches/dac_switch.sp), the OTA with integrator1's load (the fast-range run of benches/ota_alone.sp) and both integrators' loop bandwidths (the fast-range pulse run of benches/ota_loop.sp), three at a time, then runs the model. The agreement bench runs the noise and passives, DAC switch, DAC edge and OTA benches beside the whole loop_fast deck, and runs the model from the state and DAC level that the transistor run has when the reset ends, for the same 256 cycles. The table gives the figures of the CI run of commit 89f0d7d.
+The model bench simulates, at each corner, integrator1's noise and the passives (benches/model/noise.sp), the comparator's threshold to 3 mV (benches/model/comparator.sp with a ramp of 8 cycles a side), the DAC edge through integrator1 (benches/model/dac_edge.sp), the DAC switch (benches/dac_switch.sp), the OTA with integrator1's load (the fast-range run of benches/ota_alone.sp) and both integrators' loop bandwidths (the fast-range pulse run of benches/ota_loop.sp), three at a time, then runs the model. The agreement bench runs the noise and passives, DAC switch, DAC edge and OTA benches beside the whole loop_fast deck, and runs the model from the state and DAC level that the transistor run has when the reset ends, for the same 256 cycles. The table gives the figures of the CI run of commit 327f1bd.
 
 =========  =======  ===========  ===========  =============  ========  ==========  ===========
 Corner     alpha    UGBW (MHz)   Noise (uV)   sndr_db        jitter    avg_gap     Loop CPU (s)
 =========  =======  ===========  ===========  =============  ========  ==========  ===========
-tt         0.5615   45.2, 37.9   21.05        78.32          67.56     0.000       827.7
-ss_cold    0.5662   67.3, 51.5   18.20        79.24          67.79     0.000       850.4
-ff_hot     0.5632   35.2, 30.3   25.67        77.18          67.80     0.000       776.5
+tt         0.5615   45.9, 39.4   21.27        78.67          67.76     0.000       880.7
+ss_cold    0.5662   68.9, 52.7   18.38        79.41          67.76     0.000       902.9
+ff_hot     0.5638   36.6, 31.8   25.91        77.26          67.49     0.000       874.8
 =========  =======  ===========  ===========  =============  ========  ==========  ===========
 
-The transistor and model averages are 0.5000 and 0.5000, 0.5000 and 0.5000, 0.5000 and 0.5000 at tt, ss_cold and ff_hot, and 196, 180, 174 of the 256 bits are equal. Loop CPU is the total analysis time of the transistor loop inside the agreement bench, beside the other runs of the CI. Noise is the input-referred noise of Rin, Rd1 and OTA1 from 100 Hz to 50 kHz (.noise, an estimate); OTA1's flicker noise is most of it, and the model shapes its seeded noise to the whole spectrum. With the block figures of the model run at ss_cold of commit 88558bd and the RC products scaled to rho 0.61, the model gives 69.3 dB at fB/5 (two records).
+The transistor and model averages are 0.5000 and 0.5000, 0.5000 and 0.5000, 0.5000 and 0.5000 at tt, ss_cold and ff_hot, and 182, 192, 198 of the 256 bits are equal. Loop CPU is the total analysis time of the transistor loop inside the agreement bench, beside the other runs of the CI. Noise is the input-referred noise of Rin, Rd1 and OTA1 from 100 Hz to 50 kHz (.noise, an estimate); OTA1's flicker noise is most of it, and the model shapes its seeded noise to the whole spectrum. With the block figures of the model run at ss_cold of commit 88558bd and the RC products scaled to rho 0.61, the model gives 69.3 dB at fB/5 (two records).

@@ -215,4 +215,9 @@ In the CI run of commit 1d07837, loop_fast at ss_cold, mismatch sample 8, stoppe
 1.42 Start-up run stopped in the supply ramp
 --------------------------------------------
 
-In the CI run of commit 996d32a, the fast-range start-up run at tt stopped at 2.856 us, during the supply ramp, with "timestep too small"; the same run had gone through in earlier CI runs of the same circuit, whose extractions differed in the order of their capacitors. A rerun of the failed deck stopped at the same time point after 86.8 s of CPU. It is the fault of section 1.41: the start-up deck, like every deck that holds the OTA but the noise and loop decks, gave the slow-range Miller nodes no DC path. With rshunt at 100 GOhm the failed deck ran to its end (690.7 s of CPU, 53604 accepted time points in the fast range) and gave 5.040 us ready in the fast range, 5.782 us in the slow range and 0.3526 V on the IBIAS pin, as in earlier runs. Every deck that holds the OTA now sets rshunt to 100 GOhm: the start-up, ota_loop, cmfb_step, ota_alone, comparator and DAC edge decks. ota_loop at tt with it (signoff sim on the extraction of that CI run) gave the same gains and margins to within 0.06 dB and 0.04 deg.
+In the CI run of commit 996d32a, the fast-range start-up run at tt stopped at 2.856 us, during the supply ramp, with "timestep too small"; the same run had gone through in earlier CI runs of the same circuit, whose extractions differed in the order of their capacitors. A rerun of the failed deck stopped at the same time point after 86.8 s of CPU. It is the fault of section 1.41: the start-up deck, like every deck that holds the OTA but the noise and loop decks, gave the slow-range Miller nodes no DC path. With rshunt at 100 GOhm the failed deck ran to its end (690.7 s of CPU, 53604 accepted time points in the fast range) and gave 5.040 us ready in the fast range, 5.782 us in the slow range and 0.3526 V on the IBIAS pin, as in earlier runs. Every deck that holds the OTA now sets rshunt to 100 GOhm: the start-up, ota_loop, cmfb_step, ota_alone, comparator and DAC edge decks. ota_loop at tt with it (signoff sim on the extraction of that CI run) gave the same gains and margins to within 0.06 dB and 0.04 deg. In the CI run of commit 327f1bd, with rshunt in every deck, the start-up bench at ss_cold read the slow range ready one slow clock period later than before, at 6.094 us against 5.782 us: integrator1's negative output came within 10 mV of VCM just after the earlier sample (waveform read).
+
+1.43 Loop gain read from a voltage injection alone
+--------------------------------------------------
+
+ota_loop opened each integrator between its summing node and its OTA gate and read T = -V(s)/V(g) from voltage pulses in series there, on the grounds that the gate is the high-impedance side. At the crossings, 32 to 66 MHz, the impedance looking back into the summing node is 0.08 to 0.13 of the gate's, at 44 to 53 degrees (both integrators at tt, ff_hot and ff at 1.32 V, -40 C, from the ratio (Tv + 1)/(Ti + 1) of the new runs). The voltage alone therefore left out the gate's load on the summing node, a divider and a pole in the real loop, and overstated every margin. ota_loop now also injects current pulses into each gate, reads the current that flows on into the summing node, and combines the two readings (Middlebrook's double injection), which the tests check on a synthetic loop with a known answer. ff at 1.32 V and -40 C had run retime_hold alone; it is now a corner of ota_loop in the crossing runs. In the fast range integrator1, the lower of the two, gives 71.44 deg against 78.49 deg from the voltage alone at tt, 74.62 against 86.01 at ss_cold, 64.54 against 70.81 at ff_hot and 64.52 against 73.97 at ff, 1.32 V, -40 C; the slow range loses 0.8 to 2.1 deg (``signoff sim`` of ota_loop at each corner on the sources of commit 327f1bd, OTA, CMFB and DAC switch extracted). The compensation of commit e68ba1d, with its 1.8 kOhm Miller zero resistors, holds 60 deg at every corner run (Crossing corners, section 6), so it was not changed.

@@ -20,42 +20,44 @@ Each block is one file. The leaf blocks are xschem schematics in xschem/ (bias, 
 
 ## 2 Results
 
-The table lists every row of the specification and of the project. Every figure comes from the CI run of commit 89f0d7d. In every simulation the OTA, the CMFB and the DAC switch are their extracted layouts (capacitance only, parallel fingers merged) and every other block is its schematic. tt is typical at 1.2 V and 27 C, ss_cold ss at 1.08 V and -40 C with wcs passives, ff_hot ff at 1.32 V and 125 C with bcs passives.
+The table lists every row of the specification and of the project. Every figure comes from the CI run of commit 327f1bd. In every simulation the OTA, the CMFB and the DAC switch are their extracted layouts (capacitance only, parallel fingers merged) and every other block is its schematic. tt is typical at 1.2 V and 27 C, ss_cold ss at 1.08 V and -40 C with wcs passives, ff_hot ff at 1.32 V and 125 C with bcs passives.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot) | Source | Status |
 |---|---|---|---|---|
-| sndr_model | at least 76 dB | 78.32 / 79.24 / 77.18 dB | model | met |
-| sndr_model_stretch | at least 80 dB | 78.32 / 79.24 / 77.18 dB | model | not met (stretch) |
-| sndr_jitter (0.001 Ts) | at least 63 dB | 67.56 / 67.79 / 67.80 dB | model | met |
-| sndr_jitter_stretch | at least 66 dB | 67.56 / 67.79 / 67.80 dB | model | met (stretch) |
+| sndr_model | at least 76 dB | 78.67 / 79.41 / 77.26 dB | model | met |
+| sndr_model_stretch | at least 80 dB | 78.67 / 79.41 / 77.26 dB | model | not met (stretch) |
+| sndr_jitter (0.001 Ts) | at least 63 dB | 67.76 / 67.76 / 67.49 dB | model | met |
+| sndr_jitter_stretch | at least 66 dB | 67.76 / 67.76 / 67.49 dB | model | met (stretch) |
 | jitter_reference_1m, _3m | at most 1.5 dB | 0.029 and 0.135 dB | model and event-driven reference | met |
 | model_agreement (avg_gap) | at most 0.015 | 0.000 / 0.000 / 0.000 | model and transistors | met |
 | bitstream_fast_typical, bitstream_fast | at most 0.02 | 0.000 / 0.000 / 0.000 | extracted | met |
-| bitstream_fast_mismatch | at most 0.03 | 0.0078 at worst (samples 2 and 7), 0.000 in the other six | extracted | met |
+| bitstream_fast_mismatch | at most 0.03 | 0.0078 at worst (sample 7), 0.000 in the other seven | extracted | met |
 | bitstream_slow_typical, bitstream_slow | at most 0.02 | 0.000 / 0.000 / 0.000 | extracted | met |
-| power_fast | at most 2.0 mW | 1.465 mW at tt | extracted | met |
+| power_fast | at most 2.0 mW | 1.480 mW at tt | extracted | met |
 | power_slow | at most 0.6 mW | 0.432 mW at tt | extracted | met |
-| ota_gain | at least 60 dB | 67.41 / 68.24 / 64.57 dB | extracted | met |
-| ota_phase_margin | at least 60 deg | 73.47 / 75.35 / 66.86 deg | extracted | met |
-| ota_phase_margin_slow | at least 60 deg | 79.66 / 85.28 / 73.86 deg | extracted | met |
+| ota_gain | at least 60 dB | 68.02 / 68.75 / 64.44 dB | extracted | met |
+| ota_phase_margin | at least 60 deg | 71.44 / 74.62 / 64.54 deg | extracted | met |
+| ota_phase_margin_slow | at least 60 deg | 83.17 / 81.34 / 77.02 deg | extracted | met |
 | cmfb_settling | at most 20 cycles | 2 / 4 / 2 cycles | extracted | met |
-| startup (ready_us) | at most 10 us | 5.78 / 5.78 / 5.78 us | extracted | met |
+| startup (ready_us) | at most 10 us | 5.78 / 6.09 / 5.78 us | extracted | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | met |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 4.531 ns (slow), 0.128 ns (fast) | routed | met |
 | flow_violations | 0 | 0 | routed | met |
-| ota_gain_swing (own) | at least 60 dB | 61.39 / 66.31 / 61.27 dB | extracted | met |
+| ota_gain_swing (own) | at least 60 dB | 63.12 / 67.23 / 61.91 dB | extracted | met |
 | dac_switch_ron (own) | at most 100 ohm | 41.5 / 53.4 / 32.2 ohm | extracted | met |
 | dac_edges_fast, _slow, _fast_mismatch (own) | 0 | 0 at every corner and sample | extracted | met |
-| reset_residue_fast, _slow (own) | at most 20 mV | 0.82 / 14.62 / 0.37 mV fast, 0.73 / 12.70 / 0.21 mV slow | extracted | met |
-| swing_fast, swing_slow (own) | at most 0.31 V | 0.148 / 0.176 / 0.155 V fast, 0.189 / 0.187 / 0.186 V slow | extracted | met |
+| reset_residue_fast, _slow (own) | at most 20 mV | 0.83 / 14.63 / 0.37 mV fast, 0.74 / 13.33 / 0.20 mV slow | extracted | met |
+| swing_fast, swing_slow (own) | at most 0.31 V | 0.147 / 0.170 / 0.146 V fast, 0.173 / 0.179 / 0.180 V slow | extracted | met |
 
-The model takes, at each corner, the passives of both integrators from the kit at that corner and the netlists' sizes, the DAC switch resistance, the DAC edge as integrator1's output shows it (0.5615, 0.5662 and 0.5632 of a period), the OTA's gain and offset, each integrator's loop bandwidth, the comparator's offset and the .noise spectrum of integrator1, and runs the exact discretisation of the continuous-time loop with a tone at -6 dBFS near fB/5. Its coefficients agree with the hand-worked impulse-invariant terms of the 0.5 to 1.5 pulse and of a second pulse in the tests. The SNDR falls with the RC spread, which the specification leaves untrimmed: 73.2 dB at typical passives and 125 C, 68.8 dB at bcs passives and -40 C and 64.7 dB at wcs passives and 125 C (`make model-sweep` with the block figures of a model run at tt of commit 88558bd, doc/model_sweep.rst); these rows of the project stand unmet in signoff/pending.
+The model takes, at each corner, the passives of both integrators from the kit at that corner and the netlists' sizes, the DAC switch resistance, the DAC edge as integrator1's output shows it (0.5615, 0.5662 and 0.5638 of a period), the OTA's gain and offset, each integrator's loop bandwidth, the comparator's offset and the .noise spectrum of integrator1, and runs the exact discretisation of the continuous-time loop with a tone at -6 dBFS near fB/5. Its coefficients agree with the hand-worked impulse-invariant terms of the 0.5 to 1.5 pulse and of a second pulse in the tests. The SNDR falls with the RC spread, which the specification leaves untrimmed: 73.2 dB at typical passives and 125 C, 68.8 dB at bcs passives and -40 C and 64.7 dB at wcs passives and 125 C (`make model-sweep` with the block figures of a model run at tt of commit 88558bd, doc/model_sweep.rst); these rows of the project stand unmet in signoff/pending.
 
-The drawn leaves have sign-off configurations of their own, each with a row on the block alone from its extracted layout: the OTA's gain across the held swing with integrator1's load (66.64 / 67.43 / 62.89 dB, against 60 dB), the CMFB node's settling after an output common-mode step (6 / 5 / 6 cycles, against 10) and the DAC switch's Ron. All three pass DRC with the kit's deck and LVS against their schematics.
+The phase margins are read at the unity crossing of each integrator's loop gain, opened at its OTA gate, where ota_loop injects a voltage in series and a current into the gate and combines the two (Middlebrook's double injection).
 
-Four faults are planted as patches on copies of the project, and the same CI run catches each. A via of the DAC switch's layout placed 0.11 um from a source strip fails DRC (`signoff run signoff/dac_switch.toml`). The replica sink of cmref entered with one finger's width as its total width (cmfb_replica_width) fails cmfb_settling with 38 cycles at tt, ss_cold and ff_hot, where the product gives 2 to 4. Integrator2's C0 banks with three units a side in place of two (c0_three_units), which puts k0 at 1.0 in place of 0.67, fail sndr_model with 74.07, 74.35 and 73.30 dB at tt, ss_cold and ff_hot, where the product gives 78.32, 79.24 and 77.18 dB. int_reset released one clock edge early (int_reset_early) fails logic_bench with 169 mismatches.
+The drawn leaves have sign-off configurations of their own, each with a row on the block alone from its extracted layout: the OTA's gain across the held swing with integrator1's load (66.90 / 69.02 / 62.49 dB, against 60 dB), the CMFB node's settling after an output common-mode step (6 / 5 / 6 cycles, against 10) and the DAC switch's Ron. All three pass DRC with the kit's deck and LVS against their schematics.
 
-CI took 3820 s of wall time, 220 s over the 60 minutes that CI must take at most (Attempts on the wall time of CI; row ci_wall_time of signoff/pending). Rows that are not met stand in signoff/pending with their figures, which CI prints: the CPU time of a loop run (Attempts on the CPU time of a loop run), the OTA's gain at ff, 1.08 V and 125 C and the integrator swing at rho 0.61, two crossing cases outside CI (Crossing corners), the model's SNDR at the three points of the RC spread above, and the wall time of CI.
+Four faults are planted as patches on copies of the project, and the same CI run catches each. A via of the DAC switch's layout placed 0.11 um from a source strip fails DRC (`signoff run signoff/dac_switch.toml`). The replica sink of cmref entered with one finger's width as its total width (cmfb_replica_width) fails cmfb_settling with 38 cycles at tt, ss_cold and ff_hot, where the product gives 2 to 4. Integrator2's C0 banks with three units a side in place of two (c0_three_units), which puts k0 at 1.0 in place of 0.67, fail sndr_model with 73.94, 74.29 and 73.32 dB at tt, ss_cold and ff_hot, where the product gives 78.67, 79.41 and 77.26 dB. int_reset released one clock edge early (int_reset_early) fails logic_bench with 169 mismatches.
+
+CI took 4284 s of wall time in that run, 684 s over the 60 minutes that CI must take at most, with one ngspice run of the crossing corners beside it at low priority for most of the run (Attempts on the wall time of CI; row ci_wall_time of signoff/pending). Rows that are not met stand in signoff/pending with their figures, which CI prints: the CPU time of a loop run (Attempts on the CPU time of a loop run), the OTA's gain across integrator1's held levels at 1.08 V and 125 C and the integrator swing at rho 0.61, two crossing cases outside CI (Crossing corners), the model's SNDR at the three points of the RC spread above, and the wall time of CI.
 
 ## 3 Commands
 
