@@ -169,15 +169,21 @@ def test_double_injection_exact():
     assert np.allclose(tv, loop * (1 + a) + a, rtol=1e-12)
 
 
-def double_injection_margin(period, unity, second, ratio=gate_ratio):
-    """Crossing and margin through integrator_loop, from voltage pulses at
-    cycle 0 and current pulses at cycle 16 of a synthetic pulse run."""
+def double_injection_run(period, unity, second, ratio=gate_ratio):
+    """Waves of integrator1 in a synthetic pulse run, voltage pulses at cycle
+    0 and current pulses at cycle 16, and the time of the first pulse."""
     first = 4 * period
     time, vf, vr, _, _ = pulse_run(period, unity, second, first=first, ratio=ratio)
-    _, i_forward, i_return, _, injected = pulse_run(period, unity, second, first=first + 16 * period,
-                                                    ratio=ratio, kind="current", amplitude=10e-6)
+    _, _, i_return, _, injected = pulse_run(period, unity, second, first=first + 16 * period,
+                                            ratio=ratio, kind="current", amplitude=10e-6)
     waves = {"time": time, "g1p": 0.55 + vf / 2, "g1n": 0.55 - vf / 2, "s1p": 0.55 + vr / 2, "s1n": 0.55 - vr / 2,
              "iz1": injected, "is1": -i_return}
+    return waves, first
+
+
+def double_injection_margin(period, unity, second, ratio=gate_ratio):
+    """Crossing and margin through integrator_loop of double_injection_run."""
+    waves, first = double_injection_run(period, unity, second, ratio)
     return measure.integrator_loop(waves, "1", first, period)
 
 
@@ -202,13 +208,10 @@ def test_double_injection_slow_range_scales():
 
 
 def test_double_injection_catches_a_swapped_current():
-    first = 4 * FAST
-    time, vf, vr, _, _ = pulse_run(FAST, 40e6, 80e6, first=first, ratio=gate_ratio)
-    _, i_forward, i_return, _, injected = pulse_run(FAST, 40e6, 80e6, first=first + 16 * FAST, ratio=gate_ratio,
-                                                    kind="current", amplitude=10e-6)
+    waves, first = double_injection_run(FAST, 40e6, 80e6)
     # the current into the gate read as the current on into the summing node
-    waves = {"time": time, "g1p": vf, "g1n": 0 * vf, "s1p": vr, "s1n": 0 * vr, "iz1": injected, "is1": i_forward}
-    x, expected = two_pole_answer(40e6, 80e6)
+    waves["is1"] = waves["iz1"] - waves["is1"]
+    _, expected = two_pole_answer(40e6, 80e6)
     try:
         _, margin = measure.integrator_loop(waves, "1", first, FAST)
     except MeasureError:
