@@ -22,7 +22,9 @@ Pin            Direction  Level                     Function
 =============  =========  ========================  ==================================================
 VDDA, VSSA     supply     1.08 to 1.32 V            integrators, CMFB, bias, DAC switches
 VDDD, VSSD     supply     1.08 to 1.32 V            comparator, latches, clock phases, logic
-INP, INN       input      VCM +- 0.25 V             differential input, full scale 1 V peak to peak
+INP, INN       input      VCM +- 0.25 V, 40 kOhm    differential input, full scale 1 V peak to peak
+                          a side into a virtual     from a 50 ohm source a side (section 3)
+                          ground
 VREFP, VREFN   input      0.80 V, 0.30 V            DAC references
 VCM            input      0.55 V                    common-mode reference of the CMFB and the input
 IBIAS          input      10 uA into the pin        bias reference
@@ -50,6 +52,14 @@ IBIAS                      10 uA into the pin from a source with 0.3 V of compli
                            (section 9)
 References                 VREFP 0.80 V, VREFN 0.30 V, VCM 0.55 V, each from a low-impedance
                            source (the benches use 10 ohm for the references, 100 ohm for VCM)
+Input source               50 ohm a side, as in the loop benches. Each input drives Rin, of rsil,
+                           into integrator1's virtual ground. Rin is 40.0, 36.2 and 45.0 kOhm
+                           at tt, ss_cold and ff_hot (noise bench of the model, CI run of
+                           commit 92148c5) and 27.3 to 59.6 kOhm over the spread of section 6
+                           (an operating point of one Rin with res_bcs at -40 C and res_wcs
+                           at 125 C). A source of Rs a side scales the gain by
+                           (Rin + 50 ohm)/(Rin + Rs), by 0.954 at 2 kOhm with Rin at 40 kOhm,
+                           which alone moves the 0.5 FS bitstream average by 0.023
 =========================  =================================================================
 
 4 Performance
@@ -89,7 +99,7 @@ Hold slack, slow and fast            >= 0 ns       0.128 ns                    r
 Routing and antenna violations       0             0                           routed       met
 ===================================  ============  ==========================  ===========  =============
 
-The phase margins are read at the unity crossing of each integrator's loop gain, opened at its OTA gate, where ota_loop injects a voltage in series and a current into the gate and combines the two (Middlebrook's double injection). The bitstream rows are the 256-cycle average of BS for a 0.5 FS DC input against 0.5, from bs_valid. The model rows use a tone at 10 kHz (near fB/5, so that the second and third harmonics fall in band), eight records of 65536 samples and the .noise spectrum of integrator1 (Rin, Rd1 and OTA1), which is an estimate because ngspice has no periodic noise analysis. The logic rows come from Icarus (13704 compared outputs in the self-checking bench, 24 reads in the reset test), the timing rows from the kit's stock OpenROAD flow at the slow and fast corners with a 5% derate.
+The phase margins are read at the unity crossing of each integrator's loop gain, opened at its OTA gate, where ota_loop injects a voltage in series and a current into the gate and combines the two (Middlebrook's double injection). The bitstream rows are the 256-cycle average of BS for a 0.5 FS DC input against 0.5, from bs_valid. The model rows use a tone at 10 kHz (near fB/5, so that the second and third harmonics fall in band), eight records of 65536 samples and the .noise spectrum of integrator1 (Rin, Rd1 and OTA1), which is an estimate because ngspice has no periodic noise analysis. The SNDR counts noise and distortion from 781 Hz to 50 kHz (bins 4 to 256 of 195 Hz), so the flicker noise of OTA1 below 781 Hz is not in it. The logic rows come from Icarus (13704 compared outputs in the self-checking bench, 24 reads in the reset test), the timing rows from the kit's stock OpenROAD flow at the slow and fast corners with a 5% derate.
 
 4.2 Rows of the project
 -----------------------
@@ -210,12 +220,12 @@ VDDA and VDDD must come from the same rail or track within 0.1 V: VDDD-driven ga
 
 The table gives the supply power at tt, 1.2 V, 0.5 FS DC input (CI run of commit 327f1bd).
 
-=======  ========  ==========
-Range    Power     Limit
-=======  ========  ==========
-12.8 MHz 1.480 mW  2 mW
-3.2 MHz  0.432 mW  0.6 mW
-=======  ========  ==========
+========  ========  ==========
+Range     Power     Limit
+========  ========  ==========
+12.8 MHz  1.480 mW  2 mW
+3.2 MHz   0.432 mW  0.6 mW
+========  ========  ==========
 
 10 Layout
 =========

@@ -49,7 +49,7 @@ The table lists every row of the specification and of the project. Every figure 
 | reset_residue_fast, _slow (own) | at most 20 mV | 0.83 / 14.63 / 0.37 mV fast, 0.74 / 13.33 / 0.20 mV slow | extracted | met |
 | swing_fast, swing_slow (own) | at most 0.31 V | 0.147 / 0.170 / 0.146 V fast, 0.173 / 0.179 / 0.180 V slow | extracted | met |
 
-The model takes, at each corner, the passives of both integrators from the kit at that corner and the netlists' sizes, the DAC switch resistance, the DAC edge as integrator1's output shows it (0.5615, 0.5662 and 0.5638 of a period), the OTA's gain and offset, each integrator's loop bandwidth, the comparator's offset and the .noise spectrum of integrator1, and runs the exact discretisation of the continuous-time loop with a tone at -6 dBFS near fB/5. Its coefficients agree with the hand-worked impulse-invariant terms of the 0.5 to 1.5 pulse and of a second pulse in the tests. The SNDR falls with the RC spread, which the specification leaves untrimmed: 73.2 dB at typical passives and 125 C, 68.8 dB at bcs passives and -40 C and 64.7 dB at wcs passives and 125 C (`make model-sweep` with the block figures of a model run at tt of commit 88558bd, doc/model_sweep.rst); these rows of the project stand unmet in signoff/pending.
+The model takes, at each corner, the passives of both integrators from the kit at that corner and the netlists' sizes, the DAC switch resistance, the DAC edge as integrator1's output shows it (0.5615, 0.5662 and 0.5638 of a period), the OTA's gain and offset, each integrator's loop bandwidth, the comparator's offset and the .noise spectrum of integrator1, and runs the exact discretisation of the continuous-time loop with a tone at -6 dBFS near fB/5. The SNDR counts noise and distortion from 781 Hz to 50 kHz, so the flicker noise of OTA1 below 781 Hz is not in it. Its coefficients agree with the hand-worked impulse-invariant terms of the 0.5 to 1.5 pulse and of a second pulse in the tests. The SNDR falls with the RC spread, which the specification leaves untrimmed: 73.2 dB at typical passives and 125 C, 68.8 dB at bcs passives and -40 C and 64.7 dB at wcs passives and 125 C (`make model-sweep` with the block figures of a model run at tt of commit 88558bd, doc/model_sweep.rst); these rows of the project stand unmet in signoff/pending.
 
 The phase margins are read at the unity crossing of each integrator's loop gain, opened at its OTA gate, where ota_loop injects a voltage in series and a current into the gate and combines the two (Middlebrook's double injection).
 
