@@ -5,7 +5,7 @@
 1 Findings
 ==========
 
-The table lists each finding of the design review of the modulator plan (numbered as there, findings 1 to 8 from the review of the plan and 9 to 16 from the review of the first cut), each case of the second review that the project had already answered (R2), and the lesser remarks, with the run or test that covers it. "CI run" means the CI run of commit 8568a38, in which the OTA, the CMFB and the DAC switch are simulated from their extracted layouts and every other block from its schematic. A finding is marked done only where its run has been made in full.
+The table lists each finding of the design review of the modulator plan (numbered as there, findings 1 to 8 from the review of the plan and 9 to 16 from the review of the first cut), each case of the second review that the project had already answered (R2), and the lesser remarks, with the run or test that covers it. "CI run" means the CI run of commit 327f1bd, in which the OTA, the CMFB and the DAC switch are simulated from their extracted layouts and every other block from its schematic. A finding is marked done only where its run has been made in full.
 
 =====  =============================================  ========  ====================================================  ======
 No.    Failing case                                   Severity  Fix, and the test or run that covers it               Status
@@ -63,12 +63,12 @@ No.    Failing case                                   Severity  Fix, and the tes
                                                                 mirrored gates only; the startup bench feeds IBIAS
                                                                 from a PMOS mirror with 0.1 pF on the pin at every
                                                                 corner (section 5)
-11     idle /4 bias copies leak at ff_hot             medium    idle copies off at their gates; MB0 carries 0.99970   done
+11     idle /4 bias copies leak at ff_hot             medium    idle copies off at their gates; MB0 carries 0.99969   done
                                                                 of IBIAS at ff_hot in the fast range against 0.99998
                                                                 at tt (startup bench, CI run)
 12     integrator2 not cleared during reset           low       retiming latch holds bit low during reset, 80 um      done
                                                                 reset switch pairs; largest differential output in
-                                                                the last reset cycle at most 14.6 mV fast and 12.8
+                                                                the last reset cycle at most 14.6 mV fast and 13.3
                                                                 mV slow (rows reset_residue_fast and _slow, CI run)
 13     cmfb_step does not exercise the CMFB loop      medium    cmfb_step steps VCM by 100 mV and judges each         done
                                                                 output common mode against VCM: 2, 4 and 2 cycles
@@ -78,7 +78,7 @@ No.    Failing case                                   Severity  Fix, and the tes
                                                                 fault cmfb_replica_width fails it with 38 cycles
                                                                 at every corner (CI run)
 14     function rows cannot see the loop filter       medium    rows swing_fast and swing_slow hold each              done
-                                                                integrator's peak under 0.31 V (0.189 V at most, CI
+                                                                integrator's peak under 0.31 V (0.180 V at most, CI
                                                                 run); the model with the tt block figures follows
                                                                 the transistor bits for 32 cycles from 10 of 13
                                                                 start edges, and from the end of reset to bit 8
@@ -204,14 +204,14 @@ The OTA alone, with integrator1's 20 kOhm load, gives at least 62.49 dB at ff_ho
 5 IBIAS pin compliance
 ======================
 
-The startup bench feeds IBIAS from a PMOS mirror on VDDA with 0.1 pF on the pin. The CI run of commit 8568a38 gives:
+The startup bench feeds IBIAS from a PMOS mirror on VDDA with 0.1 pF on the pin. The CI run of commit 327f1bd gives:
 
 =======  ===========  ==============  ============  =====================
 Corner   Pin, fast    Headroom, fast  Pin, slow     MB0 share, fast
 =======  ===========  ==============  ============  =====================
 tt       0.3526 V     0.8474 V        0.2720 V      0.99998
-ss_cold  0.4213 V     0.6587 V        0.3551 V      1.00000
-ff_hot   0.2699 V     1.0501 V        0.1655 V      0.99970
+ss_cold  0.4213 V     0.6587 V        0.3551 V      0.99999
+ff_hot   0.2699 V     1.0501 V        0.1655 V      0.99969
 =======  ===========  ==============  ============  =====================
 
 Headroom is VDDA less the pin voltage, what the current source feeding the pin has to work with. The MB0 share is MB0's current over IBIAS in the fast range, where the idle slow-range copies must take nothing (finding 11).
