@@ -57,8 +57,13 @@ build/rtl/dsm_ctrl_cosim.vvp: rtl/dsm_ctrl.sv benches/dsm_ctrl_cosim.v
 # Layouts
 # ------------------------------------------------------------------------------
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png latchup
 layout: $(LAYOUTS)
+
+# The kit's deck passes a diffusion that reaches within 20 um of a substrate
+# tie anywhere, so every part of it is measured here (LU.b)
+latchup: $(LAYOUTS)
+	python3 layout/latchup.py $(LAYOUTS)
 
 # Magic reads commands from stdin once a script ends, so stdin is closed. A
 # script that stops early writes no GDS, which fails the rule. Magic writes
@@ -148,7 +153,7 @@ comparator-offset: setup netlist
 
 .PHONY: setup test loop signoff
 setup:
-	python3 -m pip install -q numpy scipy pytest
+	python3 -m pip install -q numpy scipy pytest klayout
 
 test: setup
 	python3 -m pytest -q tests
@@ -157,5 +162,5 @@ loop: setup netlist rtl
 	signoff sim signoff/modulator.toml loop_fast --corner tt
 	signoff sim signoff/modulator.toml loop_slow --corner tt
 
-signoff: setup netlist rtl
+signoff: setup netlist rtl latchup
 	signoff run signoff/modulator.toml

@@ -448,11 +448,17 @@ rect nwell -29.9 52.0 29.9 65.0
 rect nwell -25.0 30.0 -22.3 52.0
 rect nwell 22.3 30.0 25.0 52.0
 
+# The substrate straps beside rows B to E climb to y = 32, one um below the
+# top of row E's diffusion, which puts every part of row E at most 18.3 um
+# from a tie (the middle of its top edge); the kit's LU.b allows 20 um from
+# any part of N+Activ outside NWell. Straps that end at the top of row D
+# leave that point 20.95 um away.
+set ystrap 32.0
 foreach o {-1 1} {
     set xv [expr {$o * $xstrapn}]
-    wire metal1 0.6 $xv [lindex $yrail1 1] $xv [expr {$yD + 6.3}]
-    rect psd [expr {$xv - 0.2}] 0.15 [expr {$xv + 0.2}] [expr {$yD + 6.3}]
-    rect psc [expr {$xv - 0.1}] [expr {[lindex $yrail1 1] + 0.1}] [expr {$xv + 0.1}] [expr {$yD + 6.2}]
+    wire metal1 0.6 $xv [lindex $yrail1 1] $xv $ystrap
+    rect psd [expr {$xv - 0.2}] 0.15 [expr {$xv + 0.2}] $ystrap
+    rect psc [expr {$xv - 0.1}] [expr {[lindex $yrail1 1] + 0.1}] [expr {$xv + 0.1}] [expr {$ystrap - 0.1}]
     set xv [expr {$o * $xstrapv}]
     wire metal3 0.4 $xv 0.5 $xv 72.3
     stack $xv 0.5 1 3
