@@ -230,7 +230,7 @@ Range     Power     Limit
 10 Layout
 =========
 
-The first integrator's core is drawn: the OTA (163.4 x 80.4 um, with its Miller capacitors and the stage-two replica of cmref), its switched-capacitor CMFB (186.4 x 41.7 um) and the DAC switch (21.8 x 26.8 um). Each passes the kit's DRC and matches its schematic in netgen LVS, and every simulation above uses its extraction. The rest of the modulator is schematic. The input pair is common-centroid, with dummies at the array ends.
+The first integrator's core is drawn: the OTA (163.4 x 80.4 um, with its Miller capacitors and the stage-two replica of cmref), its switched-capacitor CMFB (186.4 x 41.7 um) and the DAC switch (21.8 x 26.8 um). Each passes the kit's DRC and matches its schematic in netgen LVS, and every simulation above uses its extraction. Every part of their N+Activ outside NWell lies within the 20 um of the kit's latch-up rule LU.b from a substrate tie, at most 18.35 um in the OTA (``make latchup`` on commit d4e39b2). The rest of the modulator is schematic. The input pair is common-centroid, with dummies at the array ends.
 
 .. image:: core_layout.png
 

@@ -221,3 +221,8 @@ In the CI run of commit 996d32a, the fast-range start-up run at tt stopped at 2.
 --------------------------------------------------
 
 ota_loop opened each integrator between its summing node and its OTA gate and read T = -V(s)/V(g) from voltage pulses in series there, on the grounds that the gate is the high-impedance side. At the crossings, 32 to 66 MHz, the impedance looking back into the summing node is 0.08 to 0.13 of the gate's, at 44 to 53 degrees (both integrators at tt, ff_hot and ff at 1.32 V, -40 C, from the ratio (Tv + 1)/(Ti + 1) of the new runs). The voltage alone therefore left out the gate's load on the summing node, a divider and a pole in the real loop, and overstated every margin. ota_loop now also injects current pulses into each gate, reads the current that flows on into the summing node, and combines the two readings (Middlebrook's double injection), which the tests check on a synthetic loop with a known answer. ff at 1.32 V and -40 C had run retime_hold alone; it is now a corner of ota_loop in the crossing runs. In the fast range integrator1, the lower of the two, gives 71.44 deg against 78.49 deg from the voltage alone at tt, 74.62 against 86.01 at ss_cold, 64.54 against 70.81 at ff_hot and 64.52 against 73.97 at ff, 1.32 V, -40 C; the slow range loses 0.8 to 2.1 deg (``signoff sim`` of ota_loop at each corner on the sources of commit 327f1bd, OTA, CMFB and DAC switch extracted). The compensation of commit e68ba1d, with its 1.8 kOhm Miller zero resistors, holds 60 deg at every corner run (Crossing corners, section 6), so it was not changed.
+
+1.44 Stage-one common-mode amplifier beyond reach of a substrate tie
+--------------------------------------------------------------------
+
+In the OTA layout of commit 58c943d, which passes the kit's DRC, the middle of the top edge of row E (MS1, MR and MS2, N+Activ from y = 25 to 33 um) lay 20.97 um from the nearest substrate tie (``make latchup``), beyond the 20 um of LU.b. The kit's deck checks only that some part of each diffusion is within reach, and row E's bottom corners are. The substrate straps beside rows B to D now climb to y = 32 um, which puts every part of row E within 18.35 um of a tie, and ``make latchup`` measures every part of every drawn leaf in CI. ``signoff run signoff/ota.toml`` on the new layout gave 66.90, 69.02 and 62.49 dB of gain, as before.

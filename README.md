@@ -53,7 +53,7 @@ The model takes, at each corner, the passives of both integrators from the kit a
 
 The phase margins are read at the unity crossing of each integrator's loop gain, opened at its OTA gate, where ota_loop injects a voltage in series and a current into the gate and combines the two (Middlebrook's double injection).
 
-The drawn leaves have sign-off configurations of their own, each with a row on the block alone from its extracted layout: the OTA's gain across the held swing with integrator1's load (66.90 / 69.02 / 62.49 dB, against 60 dB), the CMFB node's settling after an output common-mode step (6 / 5 / 6 cycles, against 10) and the DAC switch's Ron. All three pass DRC with the kit's deck and LVS against their schematics.
+The drawn leaves have sign-off configurations of their own, each with a row on the block alone from its extracted layout: the OTA's gain across the held swing with integrator1's load (66.90 / 69.02 / 62.49 dB, against 60 dB), the CMFB node's settling after an output common-mode step (6 / 5 / 6 cycles, against 10) and the DAC switch's Ron. All three pass DRC with the kit's deck and LVS against their schematics. The kit's deck passes an N+Activ outside NWell if any part of it lies within 20 um of a substrate tie (LU.b), so `make latchup` (layout/latchup.py, run in CI) measures every part. In the OTA the farthest part, the middle of the top edge of the stage-one common-mode amplifier row, lies 18.35 um from a tie (`make latchup` on commit d4e39b2).
 
 Four faults are planted as patches on copies of the project, and the same CI run catches each. A via of the DAC switch's layout placed 0.11 um from a source strip fails DRC (`signoff run signoff/dac_switch.toml`). The replica sink of cmref entered with one finger's width as its total width (cmfb_replica_width) fails cmfb_settling with 38 cycles at tt, ss_cold and ff_hot, where the product gives 2 to 4. Integrator2's C0 banks with three units a side in place of two (c0_three_units), which puts k0 at 1.0 in place of 0.67, fail sndr_model with 73.94, 74.29 and 73.32 dB at tt, ss_cold and ff_hot, where the product gives 78.67, 79.41 and 77.26 dB. int_reset released one clock edge early (int_reset_early) fails logic_bench with 169 mismatches.
 
