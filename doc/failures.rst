@@ -226,3 +226,8 @@ ota_loop opened each integrator between its summing node and its OTA gate and re
 --------------------------------------------------------------------
 
 In the OTA layout of commit 58c943d, which passes the kit's DRC, the middle of the top edge of row E (MS1, MR and MS2, N+Activ from y = 25 to 33 um) lay 20.97 um from the nearest substrate tie (``make latchup``), beyond the 20 um of LU.b. The kit's deck checks only that some part of each diffusion is within reach, and row E's bottom corners are. The substrate straps beside rows B to D now climb to y = 32 um, which puts every part of row E within 18.35 um of a tie, and ``make latchup`` measures every part of every drawn leaf in CI. ``signoff run signoff/ota.toml`` on the new layout gave 66.90, 69.02 and 62.49 dB of gain, as before.
+
+1.45 CMFB step run stopped at a falling clock edge
+--------------------------------------------------
+
+On another machine, the CI run of the sources of commit 60c8fd5 stopped cmfb_step at ss_cold, under the planted fault cmfb_replica_width, with a timestep too small on vrefp at 5.31298 us. That is 0.48 ns after a falling clock edge in either range, while the clock input is halfway down. cmfb_step forced time points only after each rising edge, for the StrongARM and SR latch decisions. The divider slave of the clock phases toggles on each falling edge, and PSP103 has no voltage limiting, so a wide step there can leave Newton on a NaN (Design review of the modulator plan, finding 16). The loop benches and cmfb_alone already force points after both edges. On this machine the same deck ran to the end, as did eleven copies with the relative or absolute tolerance, the largest step, the forced points or the clock edges moved slightly, or with one extra breakpoint near 5.313 us, so the stop was not reproduced here. cmfb_step now forces a time point every 100 ps for 3.1 ns after every clock edge, rising and falling. With the fault at ss_cold it gives 38 cycles, as before. Without it at tt it gives 2 cycles, as before, for 20% more time points (35503 and 28757 in the fast and slow runs, ``signoff sim`` on the sources of this change, against 29640 and 24027 in this machine's CI run of commit 60c8fd5) and 15% more iterations (200076 against 173737).
