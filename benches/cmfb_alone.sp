@@ -51,20 +51,12 @@ cwp2   p2  vssa 40f
 cwp2b  p2b vssa 40f
 
 * ------------------------------------------------------------------------------
-* Time points through each clock edge
+* Forced time points
 * ------------------------------------------------------------------------------
-* The divider latches of the clock phases regenerate within a few ns of each
-* clock edge, and the kit's PSP103 has no voltage limiting, so a step across
-* a decision can stop the run. These sources drive nothing; their corners put
-* a time point every 100 ps from each edge to 3.1 ns after it.
-vtp0   tp0 0 pulse(0 1 0.0n 0.1n 0.1n 0.1n {0.5*tclk})
-vtp1   tp1 0 pulse(0 1 0.4n 0.1n 0.1n 0.1n {0.5*tclk})
-vtp2   tp2 0 pulse(0 1 0.8n 0.1n 0.1n 0.1n {0.5*tclk})
-vtp3   tp3 0 pulse(0 1 1.2n 0.1n 0.1n 0.1n {0.5*tclk})
-vtp4   tp4 0 pulse(0 1 1.6n 0.1n 0.1n 0.1n {0.5*tclk})
-vtp5   tp5 0 pulse(0 1 2.0n 0.1n 0.1n 0.1n {0.5*tclk})
-vtp6   tp6 0 pulse(0 1 2.4n 0.1n 0.1n 0.1n {0.5*tclk})
-vtp7   tp7 0 pulse(0 1 2.8n 0.1n 0.1n 0.1n {0.5*tclk})
+* A time point every 100 ps for 3 ns after every clock edge, rising and
+* falling, so that no step spans a latch decision (PSP103 has no voltage
+* limiting).
+.include $ROOT/benches/forced_points.inc
 
 * ------------------------------------------------------------------------------
 * Outputs: 0.2 V apart and stepped up by 100 mV, then equal and stepped to VCM

@@ -47,22 +47,12 @@ vclk   clk_s 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk-1n} {tclk})
 rclk   clk_s clk 50
 
 * ------------------------------------------------------------------------------
-* Time points through each clock edge
+* Forced time points
 * ------------------------------------------------------------------------------
-* The StrongARM and the SR latch regenerate within 3 ns of each rising edge,
-* the divider slave of the clock phases toggles on each falling edge, and the
-* kit's PSP103 has no voltage limiting, so a step across a decision can leave
-* Newton at a wrong solution or stop the run. These sources drive nothing;
-* their corners put a time point every 100 ps from each edge, rising and
-* falling, to 3.1 ns after it.
-vtp0   tp0 0 pulse(0 1 {0.5*tclk + 0.0n} 0.1n 0.1n 0.1n {0.5*tclk})
-vtp1   tp1 0 pulse(0 1 {0.5*tclk + 0.4n} 0.1n 0.1n 0.1n {0.5*tclk})
-vtp2   tp2 0 pulse(0 1 {0.5*tclk + 0.8n} 0.1n 0.1n 0.1n {0.5*tclk})
-vtp3   tp3 0 pulse(0 1 {0.5*tclk + 1.2n} 0.1n 0.1n 0.1n {0.5*tclk})
-vtp4   tp4 0 pulse(0 1 {0.5*tclk + 1.6n} 0.1n 0.1n 0.1n {0.5*tclk})
-vtp5   tp5 0 pulse(0 1 {0.5*tclk + 2.0n} 0.1n 0.1n 0.1n {0.5*tclk})
-vtp6   tp6 0 pulse(0 1 {0.5*tclk + 2.4n} 0.1n 0.1n 0.1n {0.5*tclk})
-vtp7   tp7 0 pulse(0 1 {0.5*tclk + 2.8n} 0.1n 0.1n 0.1n {0.5*tclk})
+* A time point every 100 ps for 3 ns after every clock edge, rising and
+* falling, so that no step spans a latch decision (PSP103 has no voltage
+* limiting).
+.include $ROOT/benches/forced_points.inc
 
 * ------------------------------------------------------------------------------
 * Input, alternating decisions, resets released after the ramp

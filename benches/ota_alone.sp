@@ -61,6 +61,15 @@ rclk   clk_s clk 50
 xclk   clk ck ckb p1 p1b p2 p2b vddd vssa clock_phases
 
 * ------------------------------------------------------------------------------
+* Forced time points
+* ------------------------------------------------------------------------------
+* A time point every 100 ps for 3 ns after every clock edge, rising and
+* falling, where the divider latches of the clock phases and the CMFB's
+* switches move, so that no step spans a latch decision (PSP103 has no
+* voltage limiting).
+.include $ROOT/benches/forced_points.inc
+
+* ------------------------------------------------------------------------------
 * Input: mid-scale, then low, then high
 * ------------------------------------------------------------------------------
 * A differential input of vstep moves the outputs by five times as much.

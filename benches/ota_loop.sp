@@ -128,24 +128,15 @@ vclk   clk_s 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk-1n} {tclk})
 rclk   clk_s clk 50
 
 * ------------------------------------------------------------------------------
-* Time points through each comparator decision
+* Forced time points
 * ------------------------------------------------------------------------------
-* The StrongARM and the SR latch regenerate within 3 ns of each rising edge,
-* and the kit's PSP103 has no voltage limiting, so a step across a decision
-* can leave Newton at a wrong solution. These sources drive nothing; their
-* corners put a time point every 100 ps from the edge to 3.1 ns after it.
+* A time point every 100 ps for 3 ns after every clock edge, rising and
+* falling, so that no step spans a latch decision (PSP103 has no voltage
+* limiting).
 * The comparator clock is held low in mode 1, but the latches of the clock
-* phases still switch on the rising edge: without these points there, a
+* phases still switch on its edges: without forced points there, a
 * staircase run at tt stopped 0.4 ns after a rising edge.
-.param tdp = {0.5*tclk}
-vtp0   tp0 0 pulse(0 1 {tdp + 0.0n} 0.1n 0.1n 0.1n {tclk})
-vtp1   tp1 0 pulse(0 1 {tdp + 0.4n} 0.1n 0.1n 0.1n {tclk})
-vtp2   tp2 0 pulse(0 1 {tdp + 0.8n} 0.1n 0.1n 0.1n {tclk})
-vtp3   tp3 0 pulse(0 1 {tdp + 1.2n} 0.1n 0.1n 0.1n {tclk})
-vtp4   tp4 0 pulse(0 1 {tdp + 1.6n} 0.1n 0.1n 0.1n {tclk})
-vtp5   tp5 0 pulse(0 1 {tdp + 2.0n} 0.1n 0.1n 0.1n {tclk})
-vtp6   tp6 0 pulse(0 1 {tdp + 2.4n} 0.1n 0.1n 0.1n {tclk})
-vtp7   tp7 0 pulse(0 1 {tdp + 2.8n} 0.1n 0.1n 0.1n {tclk})
+.include $ROOT/benches/forced_points.inc
 
 * ------------------------------------------------------------------------------
 * Input and integrator1 moves

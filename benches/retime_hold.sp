@@ -64,19 +64,10 @@ cwqb   qb   vssd 10f
 * ------------------------------------------------------------------------------
 * Forced time points
 * ------------------------------------------------------------------------------
-* The kit's PSP model has no voltage limiting, so every latch decision gets a
-* time point each 100 ps for 3 ns after each clock edge.
-.param tforce = {0.5*tclk}
-vforce0 force0 0 pulse(0 1 {tforce}       100p 100p 100p {0.5*tclk})
-vforce1 force1 0 pulse(0 1 {tforce+0.3n}  100p 100p 100p {0.5*tclk})
-vforce2 force2 0 pulse(0 1 {tforce+0.6n}  100p 100p 100p {0.5*tclk})
-vforce3 force3 0 pulse(0 1 {tforce+0.9n}  100p 100p 100p {0.5*tclk})
-vforce4 force4 0 pulse(0 1 {tforce+1.2n}  100p 100p 100p {0.5*tclk})
-vforce5 force5 0 pulse(0 1 {tforce+1.5n}  100p 100p 100p {0.5*tclk})
-vforce6 force6 0 pulse(0 1 {tforce+1.8n}  100p 100p 100p {0.5*tclk})
-vforce7 force7 0 pulse(0 1 {tforce+2.1n}  100p 100p 100p {0.5*tclk})
-vforce8 force8 0 pulse(0 1 {tforce+2.4n}  100p 100p 100p {0.5*tclk})
-vforce9 force9 0 pulse(0 1 {tforce+2.7n}  100p 100p 100p {0.5*tclk})
+* A time point every 100 ps for 3 ns after every clock edge, rising and
+* falling, so that no step spans a latch decision (PSP103 has no voltage
+* limiting).
+.include $ROOT/benches/forced_points.inc
 
 .csparam tstop  = {tstop}
 .csparam tstart = {tstart}

@@ -68,17 +68,10 @@ rrange range_s range 1k
 vrst   rst_n 0 0
 cbs    bs 0 20f
 
-* Time points through each StrongARM decision. Each source drives nothing and
-* has a corner every 100 ps, eight of them covering 3.2 ns from every rising
-* clock edge. Without them one step can span the whole regeneration.
-vtp0   tp0 0 pulse(0 1 {0.5*tclk+0.0n} 100p 100p 100p {tclk})
-vtp1   tp1 0 pulse(0 1 {0.5*tclk+0.4n} 100p 100p 100p {tclk})
-vtp2   tp2 0 pulse(0 1 {0.5*tclk+0.8n} 100p 100p 100p {tclk})
-vtp3   tp3 0 pulse(0 1 {0.5*tclk+1.2n} 100p 100p 100p {tclk})
-vtp4   tp4 0 pulse(0 1 {0.5*tclk+1.6n} 100p 100p 100p {tclk})
-vtp5   tp5 0 pulse(0 1 {0.5*tclk+2.0n} 100p 100p 100p {tclk})
-vtp6   tp6 0 pulse(0 1 {0.5*tclk+2.4n} 100p 100p 100p {tclk})
-vtp7   tp7 0 pulse(0 1 {0.5*tclk+2.8n} 100p 100p 100p {tclk})
+* Forced time points: a time point every 100 ps for 3 ns after every clock
+* edge, rising and falling, so that no step spans a latch decision (PSP103
+* has no voltage limiting).
+.include $ROOT/benches/forced_points.inc
 
 xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm ibias_pin clk range rst_n bs modulator
 

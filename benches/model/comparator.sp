@@ -72,18 +72,10 @@ cwqb   qb   vssd 10f
 * ------------------------------------------------------------------------------
 * Forced time points
 * ------------------------------------------------------------------------------
-* The kit's PSP model has no voltage limiting, so every decision gets a time
-* point each 100 ps for 3.2 ns after each rising clock edge. These sources
-* drive nothing.
-.param tforce = {0.5*tclk}
-vforce0 force0 0 pulse(0 1 {tforce}       100p 100p 100p {tclk})
-vforce1 force1 0 pulse(0 1 {tforce+0.4n}  100p 100p 100p {tclk})
-vforce2 force2 0 pulse(0 1 {tforce+0.8n}  100p 100p 100p {tclk})
-vforce3 force3 0 pulse(0 1 {tforce+1.2n}  100p 100p 100p {tclk})
-vforce4 force4 0 pulse(0 1 {tforce+1.6n}  100p 100p 100p {tclk})
-vforce5 force5 0 pulse(0 1 {tforce+2.0n}  100p 100p 100p {tclk})
-vforce6 force6 0 pulse(0 1 {tforce+2.4n}  100p 100p 100p {tclk})
-vforce7 force7 0 pulse(0 1 {tforce+2.8n}  100p 100p 100p {tclk})
+* A time point every 100 ps for 3 ns after every clock edge, rising and
+* falling, so that no step spans a latch decision (PSP103 has no voltage
+* limiting).
+.include $ROOT/benches/forced_points.inc
 
 .csparam tstop  = {tstop}
 .csparam tstart = {tstart}

@@ -10,7 +10,7 @@ Design review finding 15 asks for a loop run under 6 minutes (360 s) of CPU at t
 2 Analysis
 ==========
 
-Nine tenths of the CPU is the evaluation of the PSP devices, so the time scales with the number of MOS devices times the number of Newton iterations. The run covers about 290 clock periods (the short start, four reset cycles and the 256 cycles of the window), at about 340 accepted time points a period. Finding 16 fixes a large share of them: a time point every 100 ps for 3.1 ns after each rising edge, 32 a period, through the StrongARM and SR latch decisions, without which the runs stop or silently flip the latch, and every DAC edge after the falling edge is resolved as finely by the truncation error. The looser relative tolerances, trapezoidal integration and larger trtol or chgtol stop the loop (finding 15), so they are not levers. The 256-cycle window and the transistor-level blocks are what the rows measure.
+Nine tenths of the CPU is the evaluation of the PSP devices, so the time scales with the number of MOS devices times the number of Newton iterations. The run covers about 290 clock periods (the short start, four reset cycles and the 256 cycles of the window), at about 340 accepted time points a period. Finding 16 fixes a large share of them: a time point every 100 ps for 3 ns after each clock edge, rising and falling, 60 a period, through the StrongARM, SR latch and divider latch decisions, without which the runs stop or silently flip the latch, and every DAC edge after the falling edge is resolved as finely by the truncation error. The looser relative tolerances, trapezoidal integration and larger trtol or chgtol stop the loop (finding 15), so they are not levers. The 256-cycle window and the transistor-level blocks are what the rows measure.
 
 3 Attempts
 ==========
