@@ -134,7 +134,7 @@ rclk   clk_s clk 50
 * falling, so that no step spans a latch decision (PSP103 has no voltage
 * limiting).
 * The comparator clock is held low in mode 1, but the latches of the clock
-* phases still switch on its edges: without forced points there, a
+* phases still switch on every CLK edge: without forced points there, a
 * staircase run at tt stopped 0.4 ns after a rising edge.
 .include $ROOT/benches/forced_points.inc
 
