@@ -232,9 +232,9 @@ In the OTA layout of commit 58c943d, which passes the kit's DRC, the middle of t
 
 On another machine, the CI run of the sources of commit 60c8fd5 stopped cmfb_step at ss_cold, under the planted fault cmfb_replica_width, with a timestep too small on vrefp at 5.31298 us. That is 0.48 ns after a falling clock edge in either range, while the clock input is halfway down. cmfb_step forced time points only after each rising edge, for the StrongARM and SR latch decisions. The divider slave of the clock phases toggles on each falling edge, and PSP103 has no voltage limiting, so a wide step there can leave Newton on a NaN (Design review of the modulator plan, finding 16). The loop benches and cmfb_alone already force points after both edges. On this machine the same deck ran to the end, as did eleven copies with the relative or absolute tolerance, the largest step, the forced points or the clock edges moved slightly, or with one extra breakpoint near 5.313 us, so the stop was not reproduced here. cmfb_step then forced a time point every 100 ps for 3.1 ns after every clock edge, rising and falling, and now takes the shared forced points of section 1.46. With the fault at ss_cold it gave 38 cycles, as before. Without it at tt it gave 2 cycles, as before, for 20% more time points (35503 and 28757 in the fast and slow runs, ``signoff sim`` on the sources of commit 1631ec3, against 29640 and 24027 in this machine's CI run of commit 60c8fd5) and 15% more iterations (200076 against 173737).
 
-1.46 Amplifier-gain run of the model stopped at ss_cold
--------------------------------------------------------
+1.46 Amplifier-gain run of the model failed at ss_cold
+------------------------------------------------------
 
 On another machine, in the CI run of the sources of commit 1631ec3, the model's amplifier-gain run (the ota_alone deck with integrator1's load, fast range) failed at ss_cold, so sndr_model had no value there and the planted fault c0_three_units could not be judged. The report gave only that the run had failed; its log was not seen here. On this machine the same deck, taken from this machine's CI run of that commit, ran to the end twice with the same output, bit for bit, and twice more with glibc's FMA and AVX2 code paths turned off (``GLIBC_TUNABLES``), which changed the output from its twelfth line on but not the outcome; so the stop was not reproduced here. It rejected 3332 of its 13499 time points. The ota_alone deck forced no time points at all, and its largest step, Ts/50 or 1.56 ns, spans the divider latches of the clock phases and the CMFB switches at every edge: the mechanism of section 1.45 (Design review of the modulator plan, finding 16), in a deck with no forced points. The start-up, ota_loop, comparator and DAC-edge decks forced points after rising edges only.
 
-Every clocked bench now takes the same forced points from one include, ``benches/forced_points.inc``: a time point every 100 ps for 3 ns after each clock edge, rising and falling. These are the points that the loop runs and retime_hold already had, so they force the same points as before. ``signoff sim signoff/modulator.toml model --corner ss_cold --samples 0`` on the sources of this change, against this machine's CI run of commit 1631ec3: ota_alone rejected 1809 of 23016 time points, for 69638 iterations against 48137; ota_loop 2298 of 33937 (3241 of 29657 before); the comparator deck 1373 of 12472 (1766 of 10321); the DAC-edge deck 2024 of 19536 (2679 of 16298). The amplifier gain read 3197 V/V against 3198, the DAC edge 0.5662 Ts as before, and sndr_model 79.27 dB against 79.44 dB. The waveforms of the four decks, new over old, overlie.
+Every clocked bench now takes the same forced points from one include, ``benches/forced_points.inc``: a time point every 100 ps for 3 ns after each clock edge, rising and falling. These are the points that the loop runs and retime_hold already had, so they force the same points as before. ``signoff sim signoff/modulator.toml model --corner ss_cold --samples 0`` on the sources of commit 9d3cc0b, against this machine's CI run of commit 1631ec3: ota_alone rejected 1809 of 23016 time points, for 69638 iterations against 48137; ota_loop 2298 of 33937 (3241 of 29657 before); the comparator deck 1373 of 12472 (1766 of 10321); the DAC-edge deck 2024 of 19536 (2679 of 16298). The amplifier gain read 3197 V/V against 3198, the DAC edge 0.5662 Ts as before, and sndr_model 79.27 dB against 79.44 dB. The waveforms of the four decks, new over old, overlie.

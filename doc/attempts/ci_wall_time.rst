@@ -5,7 +5,7 @@
 1 The miss
 ==========
 
-CI must finish within 60 minutes of wall time on the machine's eight cores. The CI run of commit f0be7ac took 4108 s and the CI run of commit 89f0d7d took 3820 s. The run of commit 10c1c58, before the model, agreement, logic and flow benches, took 2629 s. The CI run of commit 327f1bd took 4284 s (modulator spec check 2938 s, planted faults 1072 s), with one ngspice run of the crossing corners beside it at low priority for most of the run, after the pulse run of ota_loop grew from 16 to 32 cycles for the double injection (Design failures, 1.43): the model's ota_loop run took 165 to 317 s of CPU in the fault run of c0_three_units. The CI run of commit 92148c5, which changed only documents and the pending list, took 3622 s with nothing beside it (modulator spec check 2627 s, planted faults 615 s). The CI run of commit 5d948f3, which also changed only documents, took 3434 s with nothing beside it (modulator spec check 2619 s, planted faults 599 s). The sign-off parts of the two runs differ by 24 s and the rest of .ci/run (packages, tests, netlists, layouts and extraction) by 164 s, so a run of the same benches lands on either side of 60 minutes. A clean clone of commit 1631ec3 took 3712 s here with nothing beside it (modulator spec check 2823 s, planted faults 681 s), and one of commit 9d3cc0b, which forces time points after every clock edge in every clocked bench (Design failures, 1.46), took 3905 s (modulator spec check 2911 s, planted faults 736 s). On another machine, CI took 3908 s for commit 60c8fd5 and 4182 s for commit 1631ec3, both runs failing (Design failures, 1.45 and 1.46).
+CI must finish within 60 minutes of wall time on the machine's eight cores. The CI run of commit f0be7ac took 4108 s and the CI run of commit 89f0d7d took 3820 s. The run of commit 10c1c58, before the model, agreement, logic and flow benches, took 2629 s. The CI run of commit 327f1bd took 4284 s (modulator spec check 2938 s, planted faults 1072 s), with one ngspice run of the crossing corners beside it at low priority for most of the run, after the pulse run of ota_loop grew from 16 to 32 cycles for the double injection (Design failures, 1.43): the model's ota_loop run took 165 to 317 s of CPU in the fault run of c0_three_units. The CI run of commit 92148c5, which changed only documents and the pending list, took 3622 s with nothing beside it (modulator spec check 2627 s, planted faults 615 s). The CI run of commit 5d948f3, which also changed only documents, took 3434 s with nothing beside it (modulator spec check 2619 s, planted faults 599 s). The sign-off parts of the two runs differ by 24 s and the rest of .ci/run (packages, tests, netlists, layouts and extraction) by 164 s, so a run of the same benches lands on either side of 60 minutes. A clean clone of commit 1631ec3 took 3712 s here with nothing beside it (modulator spec check 2823 s, planted faults 681 s), and one of commit 9d3cc0b, which forces time points after every clock edge in every clocked bench (Design failures, 1.46), took 3905 s (modulator spec check 2911 s, planted faults 736 s); commit 0e48177, with the same benches, took 4211 s (3082 s and 889 s). On another machine, CI took 3908 s for commit 60c8fd5 and 4182 s for commit 1631ec3, both runs failing (Design failures, 1.45 and 1.46).
 
 2 Analysis
 ==========

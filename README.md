@@ -57,7 +57,7 @@ The drawn leaves have sign-off configurations of their own, each with a row on t
 
 Four faults are planted as patches on copies of the project, and the same CI run catches each. A via of the DAC switch's layout placed 0.11 um from a source strip fails DRC (`signoff run signoff/dac_switch.toml`). The replica sink of cmref entered with one finger's width as its total width (cmfb_replica_width) fails cmfb_settling with 38 cycles at tt, ss_cold and ff_hot, where the product gives 2 to 4. Integrator2's C0 banks with three units a side in place of two (c0_three_units), which puts k0 at 1.0 in place of 0.67, fail sndr_model with 73.94, 74.29 and 73.32 dB at tt, ss_cold and ff_hot, where the product gives 78.67, 79.41 and 77.26 dB. int_reset released one clock edge early (int_reset_early) fails logic_bench with 169 mismatches.
 
-CI took 4284 s of wall time in that run, with one ngspice run of the crossing corners beside it at low priority for most of the run, and, with nothing beside it, 3622 s in the CI run of commit 92148c5, 3434 s in that of commit 5d948f3, whose benches are the same, 3712 s in that of commit 1631ec3 and 3905 s in that of commit 9d3cc0b. On another machine CI took 3908 s for commit 60c8fd5 and 4182 s for commit 1631ec3. The 60 minutes that CI must take at most are met by 166 s at best and missed by 582 s at worst, so the row stays open (Attempts on the wall time of CI; row ci_wall_time of signoff/pending). Rows that are not met stand in signoff/pending with their figures, which CI prints: the CPU time of a loop run (Attempts on the CPU time of a loop run), the OTA's gain across integrator1's held levels at 1.08 V and 125 C and the integrator swing at rho 0.61, two crossing cases outside CI (Crossing corners), the model's SNDR at the three points of the RC spread above, and the wall time of CI.
+CI took 4284 s of wall time in that run, with one ngspice run of the crossing corners beside it at low priority for most of the run, and, with nothing beside it, 3622 s in the CI run of commit 92148c5, 3434 s in that of commit 5d948f3, whose benches are the same, 3712 s in that of commit 1631ec3, 3905 s in that of commit 9d3cc0b and 4211 s in that of commit 0e48177, whose benches are those of 9d3cc0b. On another machine CI took 3908 s for commit 60c8fd5 and 4182 s for commit 1631ec3. The 60 minutes that CI must take at most are met by 166 s at best and missed by 611 s at worst, so the row stays open (Attempts on the wall time of CI; row ci_wall_time of signoff/pending). Rows that are not met stand in signoff/pending with their figures, which CI prints: the CPU time of a loop run (Attempts on the CPU time of a loop run), the OTA's gain across integrator1's held levels at 1.08 V and 125 C and the integrator swing at rho 0.61, two crossing cases outside CI (Crossing corners), the model's SNDR at the three points of the RC spread above, and the wall time of CI.
 
 ## 3 Commands
 
