@@ -238,3 +238,8 @@ On another machine, the CI run of the sources of commit 60c8fd5 stopped cmfb_ste
 On another machine, in the CI run of the sources of commit 1631ec3, the model's amplifier-gain run (the ota_alone deck with integrator1's load, fast range) failed at ss_cold, so sndr_model had no value there and the planted fault c0_three_units could not be judged. The report gave only that the run had failed; its log was not seen here. On this machine the same deck, taken from this machine's CI run of that commit, ran to the end twice with the same output, bit for bit, and twice more with glibc's FMA and AVX2 code paths turned off (``GLIBC_TUNABLES``), which changed the output from its twelfth line on but not the outcome; so the stop was not reproduced here. It rejected 3332 of its 13499 time points. The ota_alone deck forced no time points at all, and its largest step, Ts/50 or 1.56 ns, spans the divider latches of the clock phases and the CMFB switches at every edge: the mechanism of section 1.45 (Design review of the modulator plan, finding 16), in a deck with no forced points. The start-up, ota_loop, comparator and DAC-edge decks forced points after rising edges only.
 
 Every clocked bench now takes the same forced points from one include, ``benches/forced_points.inc``: a time point every 100 ps for 3 ns after each clock edge, rising and falling. These are the points that the loop runs and retime_hold already had, so they force the same points as before. ``signoff sim signoff/modulator.toml model --corner ss_cold --samples 0`` on the sources of commit 9d3cc0b, against this machine's CI run of commit 1631ec3: ota_alone rejected 1809 of 23016 time points, for 69638 iterations against 48137; ota_loop 2298 of 33937 (3241 of 29657 before); the comparator deck 1373 of 12472 (1766 of 10321); the DAC-edge deck 2024 of 19536 (2679 of 16298). The amplifier gain read 3197 V/V against 3198, the DAC edge 0.5662 Ts as before, and sndr_model 79.27 dB against 79.44 dB. The waveforms of the four decks, new over old, overlie.
+
+1.47 Runs stopped during the supply ramp, by the order of extracted capacitors
+-------------------------------------------------------------------------------
+
+In the CI run of commit 309fc30 on this machine, two runs stopped with "timestep too small", both during the supply ramp at ss_cold: the start-up run in the fast range at 3.358 us of its 5 us ramp, with the supply near 0.73 V (on node vrefp), and loop_fast, mismatch sample 7, at 0.719 us of its 1 us ramp, near 0.78 V. Neither stop is within 3 ns of a clock edge. The same benches, with the same mismatch seeds, ran to the end in the CI runs of commits 9d3cc0b and 0e48177. Their decks and the non-capacitor lines of their cell netlists are the same as in the failed run. Only the order of the capacitors that Magic extracts differs from run to run (section 1.41). Three copies of the failed loop deck, rerun by hand, stopped at the same time point, so the stop follows the netlist and not chance. The extraction order sets the element order and so the rounding of every solution, and the supply ramp near 0.7 V is the same weak point as in sections 1.41 and 1.42. No fix is made yet. This failure is open: until it is fixed, a CI run can stop on one of these runs, depending on the extraction it draws.
