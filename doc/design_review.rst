@@ -5,7 +5,7 @@
 1 Findings
 ==========
 
-The table lists each finding of the design review of the modulator plan (numbered as there, findings 1 to 8 from the review of the plan and 9 to 16 from the review of the first cut), each case of the second review that the project had already answered (R2), and the lesser remarks, with the run or test that covers it. "CI run" means the CI run of commit 327f1bd, in which the OTA, the CMFB and the DAC switch are simulated from their extracted layouts and every other block from its schematic. A finding is marked done only where its run has been made in full.
+The table lists each finding of the design review of the modulator plan (numbered as there, findings 1 to 8 from the review of the plan, 9 to 16 from the review of the first cut and 20 from the third review), each case of the second review that the project had already answered (R2), and the lesser remarks, with the run or test that covers it. "CI run" means the CI run of commit 327f1bd, in which the OTA, the CMFB and the DAC switch are simulated from their extracted layouts and every other block from its schematic. A finding is marked done only where its run has been made in full.
 
 =====  =============================================  ========  ====================================================  ======
 No.    Failing case                                   Severity  Fix, and the test or run that covers it               Status
@@ -93,6 +93,10 @@ No.    Failing case                                   Severity  Fix, and the tes
                                                                 edge; every loop run of the CI run completes to
                                                                 its window check, and every run that passes it
                                                                 counts 0 DAC edges outside the window
+20     start-up row runs a sequence that the          med-low   the datasheet (section 9.2) says in which order       open
+       datasheet forbids                                        the start-up figures were measured and holds
+                                                                RST_N until the outputs reach VCM; no startup run
+                                                                in the required order
 R2.1   series input switch distorts the input         high      the always-on input switch is removed, so Rin         done
                                                                 meets the summing node directly; the 0.5 Ron/Rin
                                                                 shift it would have matched is under 0.00125
