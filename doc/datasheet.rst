@@ -213,7 +213,7 @@ The source must stay in compliance down to 0.6 V below VDDA.
 9.2 Supplies and references
 ---------------------------
 
-VDDA and VDDD must come from the same rail or track within 0.1 V: VDDD-driven gates sit on VDDA switches, and a difference of 0.24 V leaves them half on. VREFP, VREFN, VCM and the input must not be driven before VDDA is up, because a reference at 0.8 V on an unpowered VDDA forward-biases the wells of the DAC switches. Hold RST_N low until the supplies, IBIAS and the references have settled and the integrator outputs have reached VCM. The start-up figures (6.1 us from the start of a 5 us supply ramp, 5.8 us at tt) were measured with VREFP and VREFN present from the start of the ramp and VCM rising with the supply, not in the order above. In the order above the common mode settles later, and at ss_cold RST_N released 6.1 us after the start of the ramp fails the bitstream rows. Each DAC edge pulls VREFP down by about 31 mV through a 10 ohm source, a signal-dependent error, so VREFP and VREFN want decoupling close to the block.
+VDDA and VDDD must come from the same rail or track within 0.1 V: VDDD-driven gates sit on VDDA switches, and a difference of 0.24 V leaves them half on. VREFP, VREFN, VCM and the input must not be driven before VDDA is up, because a reference at 0.8 V on an unpowered VDDA forward-biases the wells of the DAC switches. Hold RST_N low until the supplies, IBIAS and the references have settled and the integrator outputs have reached VCM. The start-up figures (6.1 us from the start of a 5 us supply ramp, 5.8 us at tt; section 4.1, CI run of commit 327f1bd) were measured with VREFP and VREFN present from the start of the ramp and VCM rising with the supply, not in the order above. In the order above the common mode settles later, and at ss_cold RST_N released 6.1 us after the start of the ramp fails the bitstream rows. Each DAC edge pulls VREFP down by about 31 mV through a 10 ohm source, a signal-dependent error, so VREFP and VREFN want decoupling close to the block.
 
 9.3 Power
 ---------
